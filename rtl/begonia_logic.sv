@@ -1,0 +1,85 @@
+// begonia-therm logic top
+`timescale 1ns/1ps
+
+module begonia_logic (
+    input  logic               clk,
+    input  logic               en,
+    input  logic               start,
+    input  logic [6:0]         trim_in,
+    input  logic               cal,
+    input  logic [15:0]        expected,
+    input  logic               ring_clk,
+    input  logic               window,
+    input  logic               tinp,
+    input  logic               tinn,
+    input  logic               sign,
+    output logic signed [12:0] x,
+    output logic        [11:0] s,
+    output logic        [11:0] z,
+    output logic               done,
+    output logic [6:0]         trim,
+    output logic               cal_done,
+    output logic               timed_out,
+    output logic               pd,
+    output logic               track,
+    output logic               ramp_rst,
+    output logic               zero,
+    output logic               mode_x,
+    output logic               mode_s,
+    output logic               ring_rst,
+    output logic               count_en
+);
+
+    logic        gated_clk;
+    logic [1:0]  wake_sync;
+    logic        rst_n;
+    logic        count_clear;
+    logic [11:0] count;
+
+    // gate clk with en so that no flop toggles while powered down
+    assign gated_clk = clk & en;
+
+    // release reset through two flops
+    always_ff @(posedge gated_clk or negedge en)
+        if (!en) wake_sync <= 2'b00;
+        else     wake_sync <= {wake_sync[0], 1'b1};
+
+    // qualify with en so that reset holds from power-up, before any edge
+    assign rst_n = en & wake_sync[1];
+    assign pd    = ~rst_n;
+
+    sequencer sequencer (
+        .clk         (gated_clk),
+        .rst_n       (rst_n),
+        .start       (start),
+        .tinp        (tinp),
+        .tinn        (tinn),
+        .sign        (sign),
+        .count       (count),
+        .track       (track),
+        .ramp_rst    (ramp_rst),
+        .zero        (zero),
+        .mode_x      (mode_x),
+        .mode_s      (mode_s),
+        .ring_rst    (ring_rst),
+        .count_clear (count_clear),
+        .x           (x),
+        .s           (s),
+        .z           (z),
+        .done        (done),
+        .timed_out   (timed_out)
+    );
+
+    counter counter (
+        .ring_clk (ring_clk),
+        .window   (window),
+        .clear    (count_clear | ~rst_n),
+        .count_en (count_en),
+        .count    (count)
+    );
+
+    // trim search not built yet: the host code is used as it is
+    assign trim     = trim_in;
+    assign cal_done = 1'b0;
+
+endmodule
