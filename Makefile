@@ -6,9 +6,18 @@ CELLS := bias ptat_amp frontend vtc_ramp vtc_comp tcomp ctoi gro
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist clean
+.PHONY: all netlist logic clean
 
-all: netlist
+all: netlist logic
+
+RTL := rtl/counter.sv rtl/sequencer.sv rtl/begonia_logic.sv
+
+logic: build/rtl/begonia_logic.vvp
+
+# compile the logic for d_cosim in ngspice
+build/rtl/begonia_logic.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
 
 netlist: $(NETLISTS)
 
