@@ -38,6 +38,7 @@ module sequencer #(
     logic        both_risen;
     logic        start_pulse;
     logic [11:0] z_count;
+    logic        sign_held;
     logic signed [12:0] net_count;
 
     // synchronize the comparator outputs and start
@@ -63,6 +64,7 @@ module sequencer #(
             conversion <= CONV_Z;
             cycles     <= '0;
             z_count    <= '0;
+            sign_held  <= 1'b0;
             x          <= '0;
             s          <= '0;
             z          <= '0;
@@ -91,9 +93,11 @@ module sequencer #(
                     state <= RAMP;
                 RAMP: begin
                     cycles <= cycles + 7'd1;
-                    if (both_risen)
-                        state <= READ;
-                    else if (cycles == TIMEOUT_CYCLES - 1) begin
+                    if (both_risen) begin
+                        sign_held <= sign;
+                        state     <= READ;
+                    end else if (cycles == TIMEOUT_CYCLES - 1) begin
+                        sign_held <= sign;
                         timed_out <= 1'b1;
                         state     <= READ;
                     end
@@ -107,7 +111,7 @@ module sequencer #(
                             state      <= TRACK;
                         end
                         CONV_X: begin
-                            x          <= sign ? net_count : -net_count;
+                            x          <= sign_held ? net_count : -net_count;
                             conversion <= CONV_S;
                             state      <= TRACK;
                         end
@@ -137,8 +141,11 @@ module sequencer #(
         zero        = (conversion == CONV_Z);
         mode_x      = (conversion == CONV_X) && (state != IDLE);
         mode_s      = (conversion == CONV_S) && (state != IDLE);
-        ring_rst    = (state == TRACK) || (state == WAKE) || (state == IDLE);
-        count_clear = ring_rst;
+        count_clear = (state == TRACK) || (state == WAKE) || (state == IDLE);
+
+        // hold the ring and the time comparator from READ on, so that both
+        // are in reset before the comparator outputs fall at the next track
+        ring_rst    = count_clear || (state == READ);
     end
 
 endmodule
