@@ -6,18 +6,23 @@ CELLS := bias ptat_amp frontend vtc_ramp vtc_comp tcomp ctoi gro
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist logic clean
+.PHONY: all netlist logic gates clean
 
-all: netlist logic
+all: netlist logic gates
 
 RTL := rtl/counter.sv rtl/sequencer.sv rtl/begonia_logic.sv
 
-logic: build/rtl/begonia_logic.vvp
+logic: build/rtl/begonia_logic.vvp build/rtl/step_index.vvp
 
 # compile the logic for d_cosim in ngspice
 build/rtl/begonia_logic.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+# bench counter of the steps deck
+build/rtl/step_index.vvp: benches/step_index.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 netlist: $(NETLISTS)
 
@@ -26,6 +31,18 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem --tcl 'set undo_type memory' $<
 	@test -s $@
+
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+gates: build/logic/begonia_logic.spice
+
+# map the logic to kit cells for the power bench
+build/logic/begonia_logic.spice: $(RTL) flow/synth_logic.ys scripts/logic_to_spice.py
+	@mkdir -p build/logic
+	cp $(KIT_LIB) build/logic/tt.lib
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log flow/synth_logic.ys
+	$(PYTHON) scripts/logic_to_spice.py build/logic/begonia_logic.json $(KIT_SPICE) rtl/begonia_logic.sv $@
 
 clean:
 	rm -rf build

@@ -1,18 +1,4 @@
 * One reading from enable
-.option method=gear
-
-* supply with its source resistance
-vsup vsrc 0 pwl(0 0 0.5u {vdd})
-rsup vsrc vdd 1
-csup vdd 0 100p
-
-* host pins through kit buffers: clk 4 MHz, en at 2 us
-vhost host 0 pwl(0 0 0.5u {vdd})
-vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 124n 250n)
-ven en_src 0 pwl(0 0 2u 0 2.001u {vdd})
-xbclk clk_src 0 0 host host clk sky130_fd_sc_hd__buf_2
-xben en_src 0 0 host host en sky130_fd_sc_hd__buf_2
-xblo 0 0 0 host host lo sky130_fd_sc_hd__buf_1
 
 xmacro clk en lo trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 lo
 + x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
@@ -21,7 +7,9 @@ xmacro clk en lo trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 
 + done tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_done timed_out vdd 0 begonia_macro
 
 .control
-save v(vdd) v(done) v(timed_out) v(xmacro.xana.tinp) v(xmacro.xana.ramp_rst_b)
+* keep the analog timestep tolerance that XSPICE devices would cut to 1
+set xtrtol=7
+save v(vdd) v(done) v(timed_out) v(xmacro.xana.xtime.tinp) v(xmacro.xana.ramp_rst_b)
 + v(x12) v(x11) v(x10) v(x9) v(x8) v(x7) v(x6) v(x5) v(x4) v(x3) v(x2) v(x1) v(x0)
 + v(s11) v(s10) v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
 + v(z11) v(z10) v(z9) v(z8) v(z7) v(z6) v(z5) v(z4) v(z3) v(z2) v(z1) v(z0)
@@ -47,7 +35,7 @@ let done_us = time[n] * 1e6
 
 * S crossing: third ramp release to third tinp rise
 meas tran t_release find time when v(xmacro.xana.ramp_rst_b)=half fall=3
-meas tran t_cross find time when v(xmacro.xana.tinp)=half rise=3
+meas tran t_cross find time when v(xmacro.xana.xtime.tinp)=half rise=3
 let s_cross_us = (t_cross - t_release) * 1e6
 
 echo "done_seen = $&done_seen"

@@ -85,3 +85,39 @@ def corner_temperature():
     if value is None:
         raise ReadoutError("SIGNOFF_TEMP is not set")
     return float(value)
+
+
+def step_codes(figures, count=50, prefix="x_step_"):
+    """X codes of a step sweep, in order, each checked to be a whole code."""
+    codes = []
+    for index in range(1, count + 1):
+        name = f"{prefix}{index}"
+        if name not in figures:
+            raise ReadoutError(f"missing from the log: {name}")
+        value = figures[name]
+        if abs(value - round(value)) > 0.1:
+            raise ReadoutError(f"{name} = {value} is not a whole code")
+        codes.append(int(round(value)))
+    return codes
+
+
+def step_analysis(codes, per_lsb=4, span=5):
+    """Reversals, missing codes and the width of code 0 of a sweep in 1/per_lsb LSB steps.
+
+    Each of the per_lsb interleaved sequences is a sweep in one-LSB steps at
+    its own offset, and a reversal is a code lower than the one before it in
+    that sequence. A code within +-span that no step produced is missing.
+    """
+    if len(codes) < 2 * per_lsb:
+        raise ReadoutError(f"a sweep of {len(codes)} steps is too short")
+    reversals = 0
+    for offset in range(per_lsb):
+        sequence = codes[offset::per_lsb]
+        reversals += sum(1 for before, after in zip(sequence, sequence[1:]) if after < before)
+    seen = set(codes)
+    missing = [code for code in range(-span, span + 1) if code not in seen]
+    return {
+        "reversals": reversals,
+        "missing_codes": len(missing),
+        "code0_width_lsb": codes.count(0) / per_lsb,
+    }
