@@ -6,7 +6,7 @@ CELLS := bias ptat_amp frontend vtc_ramp vtc_comp tcomp ctoi gro
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist logic gates clean
+.PHONY: all netlist logic gates check test signoff reading clean
 
 all: netlist logic gates
 
@@ -43,6 +43,24 @@ build/logic/begonia_logic.spice: $(RTL) flow/synth_logic.ys scripts/logic_to_spi
 	cp $(KIT_LIB) build/logic/tt.lib
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log flow/synth_logic.ys
 	$(PYTHON) scripts/logic_to_spice.py build/logic/begonia_logic.json $(KIT_SPICE) rtl/begonia_logic.sv $@
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# the project's own tests, then every sign-off configuration
+check: all test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# one transistor reading at 27 C, typical corner
+reading: all
+	signoff sim signoff/begonia.toml reading --corner tt --at temp=27
 
 clean:
 	rm -rf build

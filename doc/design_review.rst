@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, by
+reviewers who had no part in it and saw only the requirements and the plan.
+Each finding below was checked against the plan, the kit's models and the
+Liberty files, and the plan was changed where a fix was needed. A later
+reading of the plan and the specification added two cases (C1 and C2). No
+limit of the specification was eased for any of them.
+
+The last column says which bench or run covers each finding, and whether that
+coverage exists today. A bench named there that is still on the pending list
+(``signoff/pending``) does not yet cover the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold the reference falls to 0.56 to 0.70 of nominal and the MIM
+       capacitor rises 11.5 %, so the ramp slope drops to 0.10 to 0.13 V/us and
+       the S crossing near 1.41 V comes 11 to 14 us after release, beyond a
+       12 us time-out.
+     - high
+     - Nominal slope 0.3 V/us, at least 0.15 V/us at ss_cold; time-out of 80
+       clk cycles (20 us) counted from ramp release, flagged on the
+       ``timed_out`` output.
+     - Reading bench at ss_cold prints ``s_cross_us``; a timed-out reading
+       fails the post script. Covered now.
+   * - R2
+     - The ramp was sized to 1.45 V while the highest crossing reached
+       1.52 V, and its source needed 20 mV of saturation voltage at 1.62 V. A
+       sagging source stretches S alone, about 0.5 C for each 1 % of sag at
+       125 C.
+     - medium
+     - V_s cut to 0.06 V, ramp sized to the highest crossing (T at code 127
+       and 125 C plus V_s, about 1.43 V) with the source 0.1 V above
+       saturation at 1.62 V, trim range cut to +-6 %. The source is a
+       self-cascoded lvt pair.
+     - ``vtc_tb`` prints the slope ratio near the top (0.980 to 0.988 over
+       corners); inaccuracy at 125 C. Partly covered: V_s is 69 to 90 mV, so
+       the top crossing is about 1.47 V (design notes).
+   * - R3
+     - With the ring restarting at one phase, code 0 of X is 2(1 - r) LSB
+       wide, r being the fraction of (Tcom + restart phase)/T. With Tcom at
+       4 periods and delays drifting against the ring, code 0 shrinks to
+       0.5 LSB and one-LSB steps read -1 then +1.
+     - high
+     - Td1 and Td2 built from replicas of the ring's stages on its bias; time
+       comparator offset under 1/4 LSB; steps bench sweeps in quarter-LSB
+       steps with the LSB measured in the same run.
+     - Steps bench (reversals, missing codes, ``code0_width_lsb``) at every
+       corner. Covered now.
+   * - R4
+     - About 1 fC of Miller charge from a comparator trip moves the 1.6 pF
+       ramp by about 0.3 mV (0.4 LSB) and always delays the second crossing,
+       so X jumps at zero.
+     - medium
+     - Cascoded first stage in ``vtc_comp``, kick under 0.05 LSB.
+     - ``vtc_tb`` prints ``kick_mv`` (0.001 to 0.011 mV at the 0.61 V trip);
+       steps bench. Covered now.
+   * - R5
+     - The error budget after trim summed to 3.14 C: a common VTC offset is
+       only partly absorbed by a gain trim, and 0.9 mV of amplifier offset
+       leaves about 0.75 C.
+     - medium
+     - Budget split into a corner column and a mismatch column; amplifier
+       offset sigma at most 0.2 mV; VTC offset sigma at most 1 mV.
+     - Inaccuracy and inaccuracy_mismatch rows; ``amp_offset_tb`` with
+       mismatch samples. Covered now; the first amplifier missed its offset
+       budget (design notes).
+   * - R6
+     - A 12-bit synchronous counter on the ring costs about 1 nJ, a ring of
+       kit inverters loaded to 4 ns about 1.7 nJ, and 8 MHz logic about
+       0.37 nJ, beyond 2 nJ in total.
+     - high
+     - Two-bit ripple prescaler and a ten-bit counter on ring_clk / 4;
+       current-starved ring with about 5 fF nodes; clk at 4 MHz.
+     - Energy row of the power bench, with the logic as mapped kit cells.
+       Covered now.
+   * - R7
+     - A 12-bit synchronous counter closes at 2.62 ns with derate at
+       ss_n40C_1v60, against 2.45 ns.
+     - high
+     - The prescaler of R6: the synchronous part runs at four ring periods.
+     - Flow rows. Not built yet (pending ``flow``).
+   * - R8
+     - One flop clocked at 8 MHz draws about 180 nA, against 50 nA for the
+       macro.
+     - high
+     - clk gated by en with a plain AND before any flop, logic in reset while
+       en is low, trim code a static host input.
+     - Standby row of the power bench, with clk running. Covered now.
+   * - R9
+     - A ring stopped at a random phase can hand the counter a runt edge and
+       corrupt the count by up to 2,048.
+     - medium
+     - Count enable registered on ring_clk, ring stopped only by that
+       registered enable after a full-swing edge, regenerative output buffer.
+     - ``time_tb`` edge counts against enable width; reading and steps
+       benches. Covered now.
+   * - R10
+     - About 150 readings of 90 s each were counted, about 32 min on 8 cores.
+     - medium
+     - Runs recounted per row, mismatch samples at the typical corner only,
+       planted faults aimed at the short benches.
+     - CI wall time, recorded in the README. Covered now; the measured time
+       of a reading is well above 90 s (design notes).
+   * - R11
+     - Checked and sound: the extra VT ln(1 + I_D/I_V) in S scales mu by a
+       constant, and the X and S pairs are centred within 11 to 19 mV.
+     - none
+     - None needed.
+     - reading_typical.
+   * - C1
+     - With N = (Tcom + restart phase)/T, code 0 is 2(5 - N) LSB wide. At
+       N = 4.5 it is exactly 1 LSB, and a 2.2 % rise of N leaves 0.8 LSB, a
+       gap that a quarter-LSB grid can miss.
+     - high
+     - N aimed at 4.25 (code 0 1.5 LSB wide, tolerant to about +-6 %). The
+       steps bench prints the measured width of code 0.
+     - ``time_tb`` prints ``n_offset`` (4.24 to 4.39 over corners); steps
+       bench prints ``code0_width_lsb``. A mismatch run of the steps bench is
+       not built yet (pending).
+   * - C2
+     - After a search the trim port could return to the host's code, so a
+       tester that reads ``trim`` after ``cal_done`` stores the old code.
+     - high
+     - After a search, ``trim`` holds the result and readings use it until en
+       falls or another search starts; ``cal_done`` is a level that stays
+       high for that time.
+     - Not built yet: the trim search is pending, and this rule is in its
+       pending row.

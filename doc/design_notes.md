@@ -1,0 +1,47 @@
+# Design notes
+
+Each entry is a design failure met on the way, with its cause and the fix. The figures come from the block benches named in each entry, run on schematics at the corner given.
+
+## Reference and PTAT loop
+
+**Mirror currents ringing in transient.** With ngspice's default trapezoidal integration, the mirror currents in the bias bench drifted by about 3 % and rang while every node voltage stayed still, so the 1 % settling time read 12 us. Every bench sets `.option method=gear`, and the currents are clean.
+
+**Bias headroom at 1.62 V and -40 C.** A regular pfet_01v8 at W/L = 0.5 and 0.25 uA needs about 1.1 V of VSG at tt, which leaves no room for the NMOS VGS at the low supply and cold. The bias mirror, the amplifier's bias and load devices and the bench's load diodes are lvt. The bias resistor went from 6 to 7 units to bring the output current back to 0.256 uA.
+
+**Start-up with no static current.** The beta multiplier's start-up is one-shot: a node is precharged high while pd is high, pulls the PMOS gate down at enable, and is cleared by the core's own NMOS gate. It draws nothing once running (0.6 nA standby at tt in `bias_tb`).
+
+**DAC bits too strong.** Bits scaled by W/L alone spanned +-12 % instead of +-6 %, because narrow devices carry more current per square. The low bits were lengthened, and bits 0 and 1 are series stacks of 13.2 um devices, since L = 24 um is past the longest pfet model bin ("could not find a valid modelname").
+
+**R2 switch to E.** The switch is an nfet and pfet pair of regular devices, not lvt, so that its off-leakage does not pull current out of E at 125 C. It measures 148 ohm in S mode and 225 ohm for the ground switch in X mode at tt, against 400 ohm allowed.
+
+**Slow PTAT loop start-up.** The loop first took 16 us to settle. The compensation capacitor on the first-stage output slewed on a 0.25 uA tail, and about 1.5 pF of front-end gates on pg slewed on 0.375 uA. Pulling the first stage to ground overshot, presetting it through a switch only moved the slew, and an NMOS switch gated by the start-up node stayed off through body effect. A 2 uA sink that pulls the first stage onto a switched lvt clamp at the load's current density, and a 1 uA sink on pg, both released once sense_a rises, brought the settling to 7.7 us at tt (`startup`).
+
+**Loop bench hiding the pg pole.** The inductor that breaks the loop also hid the front end's gate capacitance from the amplifier. `loop.sp` hangs a second front end on the amplifier side so that the pg pole is seen, and a `.nodeset` keeps the operating point off the zero-current state.
+
+## Ramp and comparators
+
+**Ramp sag from DIBL.** A single pfet_01v8_lvt in weak inversion (W = 20 um, L = 8 um) lost 3.5 % of its current over the ramp (slope ratio 0.965), and a longer L did not help. The regular pfet stayed near 1.0 V of VSG whatever its size, so it never reached weak inversion. A self-cascoded lvt pair (a wide, short upper device) brought the ratio to 0.987 with the same headroom (`vtc_tb`, tt).
+
+**Slow, mismatch-prone comparator delay.** The first stage had to slew its output from vdd to the second stage's threshold at a top-plate slope of only 0.1 V/us, which cost about 30 mV of overdrive and made V_s 159 mV. A smaller second-stage input device, a pfet clamp that holds the first-stage output near 1.1 V, and 0.75 uA in the first stage cut the delay's share to about 20 mV.
+
+**Top plate slewing during track.** With a 0.25 uA load, the 0.29 pF top plate could not return to the auto-zero level within 1 us when vin falls between conversions. The first-stage load was raised to 0.75 uA and the clamp keeps that current flowing.
+
+**Kick measurement skewed by ramp curvature.** A fit window of 100 to 250 ns around the top trip picked up the source's knee above 1.5 V and reported 0.048 mV of kick against a 0.003 mV baseline. The windows were cut to 50 to 150 ns, and the 0.61 V trip is reported on its own.
+
+## Time path
+
+**Ring too slow and too hungry.** The first ring ran at 5.6 ns and cost about 160 fJ a period, mostly crowbar current in a full-speed Schmitt trigger on a slow starved node. A longer bias diode restored the period, and a Schmitt with long-L feedback and a minimum output driver halved the buffer's energy.
+
+**Starved Schmitt that would not switch.** Starving the Schmitt from vbp and vbn let its feedback devices overpower the starved stack. The output Schmitt is unstarved with weak feedback.
+
+**Quarter-current delay replicas tracked badly.** Tcom/T moved by +4 % at ss_cold and -4 % at ff_hot, because a one-finger starver carries twice the internal-node capacitance per unit current of the ring's four-finger device. Two-finger, half-current replicas match it, and the spread fell to about +-1.3 % (`time_tb`).
+
+**Time comparator drawing 58 uA while waiting.** The first double-tail latch's shared tail PMOS fought the NMOS that held the outputs low. Gating the tail lost decisions at dt = +30 ps. Each side now has its own pull-up gated by its own input, a cross-coupled NOR latch that draws nothing while waiting and decides correctly down to +-30 ps.
+
+**Offset injection pulses on falling inputs.** The XORs also give a Tcom-wide pulse when both comparator outputs fall at the start of tracking. The sequencer holds the ring and the time comparator in reset from the read cycle on, so both are in reset before the outputs fall, and it stores the sign when both outputs have risen, before that reset.
+
+## Chain
+
+**Logic held unknown at power-up.** The reset flops were cleared on the falling edge of en, and en that starts low has no edge, so the logic came up unknown in Icarus. The reset is now qualified by en itself, so it holds from power-up.
+
+**Unknown states doubling clock edges.** An adc_bridge with distinct low and high thresholds passes an unknown state on every edge, and the logic saw 0 to X to 1 as two rising edges. Every bridge into the logic uses one threshold at vdd/2.
