@@ -3,6 +3,7 @@ begonia-therm standby current and energy a reading
 .param t_enable=10u
 .include $ROOT/spice/control_buffers.sp
 .include $ROOT/spice/time_path.sp
+.include $ROOT/spice/ring_prescaler.sp
 .include $ROOT/spice/sensor_analog.sp
 .include $ROOT/spice/begonia_macro.sp
 .include $ROOT/build/logic/begonia_logic.spice

@@ -5,23 +5,24 @@ begonia-therm VTC input stepped across zero
 .param cm_v=0.15
 .include $ROOT/spice/control_buffers.sp
 .include $ROOT/spice/time_path.sp
+.include $ROOT/spice/ring_prescaler.sp
 .include $ROOT/spice/logic_cosim.sp
 .include $ROOT/benches/host.inc
 
 * logic and time path without the front end, so that the bench drives vp and vn
 xlogic clk en start lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ ring_clk window tinp tinn sign
++ prescale1 prescale0 tinp tinn sign
 + x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 + s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
 + z11 z10 z9 z8 z7 z6 z5 z4 z3 z2 z1 z0
 + done tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_done timed_out
-+ pd track ramp_rst zero mode_x mode_s ring_rst count_en vdd 0 begonia_logic
++ pd track ramp_rst zero mode_x mode_s ring_rst count_clear vdd 0 begonia_logic
 xbuf pd track ramp_rst zero mode_x mode_s ring_rst lo lo lo lo lo lo lo
 + pd_b track_b ramp_rst_b zero_b mode_x_b mode_s_b ring_rst_b t6 t5 t4 t3 t2 t1 t0 vdd 0 control_buffers
 xbias pd_b ib_amp ib_ramp ib_cmpp ib_cmpn ib_ring vdd 0 bias
-xtime pd_b track_b ramp_rst_b zero_b ring_rst_b count_en ib_ramp ib_cmpp ib_cmpn ib_ring vp vn
-+ tinp tinn sign window ring_clk vdd 0 time_path
+xtime pd_b track_b ramp_rst_b zero_b ring_rst_b count_clear ib_ramp ib_cmpp ib_cmpn ib_ring vp vn
++ tinp tinn sign prescale1 prescale0 vdd 0 time_path
 
 * amplifier bias input as the PTAT amplifier presents it
 xlamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -8,8 +8,8 @@ module begonia_logic (
     input  logic [6:0]         trim_in,
     input  logic               cal,
     input  logic [15:0]        expected,
-    input  logic               ring_clk,
-    input  logic               window,
+    input  logic               prescale1,
+    input  logic               prescale0,
     input  logic               tinp,
     input  logic               tinn,
     input  logic               sign,
@@ -27,13 +27,13 @@ module begonia_logic (
     output logic               mode_x,
     output logic               mode_s,
     output logic               ring_rst,
-    output logic               count_en
+    output logic               count_clear
 );
 
     logic        gated_clk;
     logic [1:0]  wake_sync;
     logic        rst_n;
-    logic        count_clear;
+    logic        sequencer_clear;
     logic [11:0] count;
 
     // gate clk with en so that no flop toggles while powered down
@@ -62,7 +62,7 @@ module begonia_logic (
         .mode_x      (mode_x),
         .mode_s      (mode_s),
         .ring_rst    (ring_rst),
-        .count_clear (count_clear),
+        .count_clear (sequencer_clear),
         .x           (x),
         .s           (s),
         .z           (z),
@@ -70,12 +70,13 @@ module begonia_logic (
         .timed_out   (timed_out)
     );
 
+    assign count_clear = sequencer_clear | ~rst_n;
+
     counter counter (
-        .ring_clk (ring_clk),
-        .window   (window),
-        .clear    (count_clear | ~rst_n),
-        .count_en (count_en),
-        .count    (count)
+        .prescale1 (prescale1),
+        .prescale0 (prescale0),
+        .clear     (count_clear),
+        .count     (count)
     );
 
     // trim search not built yet: the host code is used as it is

@@ -1,8 +1,8 @@
 * Ramp, comparators and the time-to-count path
 
-.subckt time_path pd_b track_b ramp_rst_b zero_b ring_rst_b count_en
+.subckt time_path pd_b track_b ramp_rst_b zero_b ring_rst_b count_clear
 + ib_ramp ib_cmpp ib_cmpn ib_ring vp vn
-+ tinp_o tinn_o sign_o window_o ring_clk_o vdd vss
++ tinp_o tinn_o sign_o prescale1 prescale0_read vdd vss
 
 * ramp and the two threshold comparators
 xramp pd_b ib_ramp ramp_rst_b ramp vdd vss vtc_ramp
@@ -14,12 +14,11 @@ xtcmp tinp tinn ring_rst_b sign vdd vss tcomp
 xctoi tinp tinn zero_b vbn vbp window vdd vss ctoi
 xor   window count_en vss vss vdd vdd ring_en sky130_fd_sc_hd__or2_1
 xgro  ring_en ring_rst_b ib_ring vbn vbp ring_clk vdd vss gro
+xpre  ring_clk window count_clear ring_rst_b count_en prescale1 prescale0_read vdd vss ring_prescaler
 
 * outputs to the logic
 xotp tinp     vss vss vdd vdd tinp_o     sky130_fd_sc_hd__buf_1
 xotn tinn     vss vss vdd vdd tinn_o     sky130_fd_sc_hd__buf_1
 xosg sign     vss vss vdd vdd sign_o     sky130_fd_sc_hd__buf_1
-xowi window   vss vss vdd vdd window_o   sky130_fd_sc_hd__buf_1
-xorc ring_clk vss vss vdd vdd ring_clk_o sky130_fd_sc_hd__buf_2
 
 .ends time_path

@@ -43,10 +43,10 @@ C {devices/lab_pin.sym} 20 850 0 1 {name=l21 lab=ns2}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l22 lab=ramp}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l23 lab=ib}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=CR model=cap_mim_m3_1 W=26.8 L=26.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=CR model=cap_mim_m3_1 W=24.2 L=24.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1070 0 1 {name=l25 lab=ramp}
 C {devices/lab_pin.sym} 0 1130 0 1 {name=l26 lab=vss}
-T {C_R with the bottom plate on vss. Sized with the\ntwo comparator inputs (about 0.13 pF) for 0.3 V/us.} 40 1080 0 0 0.2 0.2 {}
+T {C_R with the bottom plate on vss. Sized with the\ntwo comparator inputs (about 0.13 pF) for 0.37 V/us,\nwhich keeps S near 900 counts (0.4 C a code)\nwith fewer ring periods.} 40 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MR L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l27 lab=ramp}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l28 lab=vss}
