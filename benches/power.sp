@@ -17,8 +17,6 @@ xmacro clk en lo trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 
 + done tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_done timed_out vdd 0 begonia_macro
 
 .control
-* keep the analog timestep tolerance that XSPICE devices would cut to 1
-set xtrtol=7
 save v(vdd) i(vsup) v(done) v(timed_out)
 echo "power: standby with clk running, then one reading"
 stop when v(done) > 0.9

@@ -51,7 +51,6 @@ bx xvalue 0 v = (v(x0) + 2 * v(x1) + 4 * v(x2) + 8 * v(x3) + 16 * v(x4) + 32 * v
 + + 128 * v(x7) + 256 * v(x8) + 512 * v(x9) + 1024 * v(x10) + 2048 * v(x11) - 4096 * v(x12)) / {vdd}
 
 .control
-set xtrtol=7
 save v(vdd) v(done) v(index) v(xvalue) v(xtime.ramp) v(xtime.ring_clk) v(mode_x)
 
 * measure the LSB from the first reading: ramp slope times ring period

@@ -26,8 +26,6 @@ xmacro clk en start trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_i
 + done tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_done timed_out vdd 0 begonia_macro
 
 .control
-* keep the analog timestep tolerance that XSPICE devices would cut to 1
-set xtrtol=7
 save v(vdd) v(done) v(timed_out)
 + v(x12) v(x11) v(x10) v(x9) v(x8) v(x7) v(x6) v(x5) v(x4) v(x3) v(x2) v(x1) v(x0)
 + v(s11) v(s10) v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
