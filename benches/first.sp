@@ -1,6 +1,7 @@
 begonia-therm first reading against a reading 200 us later
 
 .param t_enable=2u
+.include $ROOT/benches/options.inc
 .include $ROOT/benches/macro_rtl.inc
 .include $ROOT/benches/code64.inc
 

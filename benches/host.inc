@@ -1,5 +1,4 @@
 * Supply and host pins
-.option method=gear
 
 * supply with its source resistance
 vsup vsrc 0 pwl(0 0 0.5u {vdd})

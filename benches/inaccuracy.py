@@ -47,6 +47,7 @@ def deck_text(header, netlist, temp):
         "begonia-therm reading for the trim",
         header,
         ".param t_enable=2u",
+        with_root(ROOT / "benches/options.inc"),
         netlist,
         with_root(ROOT / "benches/macro_rtl.inc"),
         with_root(ROOT / "benches/host.inc"),

@@ -1,6 +1,7 @@
 begonia-therm standby current and energy a reading
 
 .param t_enable=10u
+.include $ROOT/benches/options.inc
 .include $ROOT/spice/control_buffers.sp
 .include $ROOT/spice/time_path.sp
 .include $ROOT/spice/ring_prescaler.sp

@@ -1,6 +1,7 @@
 begonia-therm reading at code 64
 
 .param t_enable=2u
+.include $ROOT/benches/options.inc
 .include $ROOT/benches/macro_rtl.inc
 .include $ROOT/benches/host.inc
 .include $ROOT/benches/code64.inc

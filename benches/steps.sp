@@ -1,6 +1,7 @@
 begonia-therm VTC input stepped across zero
 
 .param t_enable=2u
+.include $ROOT/benches/options.inc
 .param step_v=0.25m
 .param cm_v=0.15
 .include $ROOT/spice/control_buffers.sp

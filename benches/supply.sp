@@ -1,6 +1,7 @@
 begonia-therm reading shift from 1.62 to 1.98 V
 
 .param t_enable=2u
+.include $ROOT/benches/options.inc
 .include $ROOT/benches/macro_rtl.inc
 .include $ROOT/benches/code64.inc
 
