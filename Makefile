@@ -6,7 +6,7 @@ CELLS := bias ptat_amp frontend vtc_ramp vtc_comp tcomp ctoi gro
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist logic gates check test signoff reading clean
+.PHONY: all netlist logic gates check test signoff reading long power supply first steps inaccuracy clean
 
 all: netlist logic gates
 
@@ -61,6 +61,15 @@ signoff: all
 # one transistor reading at 27 C, typical corner
 reading: all
 	signoff sim signoff/begonia.toml reading --corner tt --at temp=27
+
+# benches too long for CI, one corner each: make power CORNER=ss_cold
+CORNER ?= tt
+LONG := power supply first steps inaccuracy
+
+long: $(LONG)
+
+$(LONG): all
+	signoff sim benches/long.toml $@ --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ coverage exists today. A bench named there that is still on the pending list
        clk cycles (20 us) counted from ramp release, flagged on the
        ``timed_out`` output.
      - Reading bench at ss_cold prints ``s_cross_us``; a timed-out reading
-       fails the post script. Covered now.
+       fails the post script. Covered now; the ramp is 0.37 V/us at tt.
    * - R2
      - The ramp was sized to 1.45 V while the highest crossing reached
        1.52 V, and its source needed 20 mV of saturation voltage at 1.62 V. A
@@ -55,15 +55,15 @@ coverage exists today. A bench named there that is still on the pending list
        comparator offset under 1/4 LSB; steps bench sweeps in quarter-LSB
        steps with the LSB measured in the same run.
      - Steps bench (reversals, missing codes, ``code0_width_lsb``) at every
-       corner. Covered now.
+       corner. The bench is built but runs outside CI (pending).
    * - R4
      - About 1 fC of Miller charge from a comparator trip moves the 1.6 pF
        ramp by about 0.3 mV (0.4 LSB) and always delays the second crossing,
        so X jumps at zero.
      - medium
      - Cascoded first stage in ``vtc_comp``, kick under 0.05 LSB.
-     - ``vtc_tb`` prints ``kick_mv`` (0.001 to 0.011 mV at the 0.61 V trip);
-       steps bench. Covered now.
+     - ``vtc_tb`` prints ``kick_mv`` (0.001 to 0.011 mV at the 0.61 V trip).
+       Covered at block level; the steps bench runs outside CI (pending).
    * - R5
      - The error budget after trim summed to 3.14 C: a common VTC offset is
        only partly absorbed by a gain trim, and 0.9 mV of amplifier offset
@@ -71,9 +71,9 @@ coverage exists today. A bench named there that is still on the pending list
      - medium
      - Budget split into a corner column and a mismatch column; amplifier
        offset sigma at most 0.2 mV; VTC offset sigma at most 1 mV.
-     - Inaccuracy and inaccuracy_mismatch rows; ``amp_offset_tb`` with
-       mismatch samples. Covered now; the first amplifier missed its offset
-       budget (design notes).
+     - Inaccuracy and inaccuracy_mismatch rows (outside CI, pending);
+       ``amp_offset_tb`` with mismatch samples. The first amplifier misses
+       its offset budget (design notes).
    * - R6
      - A 12-bit synchronous counter on the ring costs about 1 nJ, a ring of
        kit inverters loaded to 4 ns about 1.7 nJ, and 8 MHz logic about
@@ -82,7 +82,7 @@ coverage exists today. A bench named there that is still on the pending list
      - Two-bit ripple prescaler and a ten-bit counter on ring_clk / 4;
        current-starved ring with about 5 fF nodes; clk at 4 MHz.
      - Energy row of the power bench, with the logic as mapped kit cells.
-       Covered now.
+       The bench is built but runs outside CI (pending).
    * - R7
      - A 12-bit synchronous counter closes at 2.62 ns with derate at
        ss_n40C_1v60, against 2.45 ns.
@@ -95,22 +95,25 @@ coverage exists today. A bench named there that is still on the pending list
      - high
      - clk gated by en with a plain AND before any flop, logic in reset while
        en is low, trim code a static host input.
-     - Standby row of the power bench, with clk running. Covered now.
+     - Standby row of the power bench, with clk running. The bench is built
+       but runs outside CI (pending).
    * - R9
      - A ring stopped at a random phase can hand the counter a runt edge and
        corrupt the count by up to 2,048.
      - medium
      - Count enable registered on ring_clk, ring stopped only by that
        registered enable after a full-swing edge, regenerative output buffer.
-     - ``time_tb`` edge counts against enable width; reading and steps
-       benches. Covered now.
+     - ``time_tb`` edge counts against enable width; reading bench. Covered
+       now; the count enable and prescaler are kit cells beside the ring.
    * - R10
      - About 150 readings of 90 s each were counted, about 32 min on 8 cores.
      - medium
      - Runs recounted per row, mismatch samples at the typical corner only,
        planted faults aimed at the short benches.
-     - CI wall time, recorded in the README. Covered now; the measured time
-       of a reading is well above 90 s (design notes).
+     - CI wall time, recorded in the README. Still open: a transistor
+       reading takes 40 to 60 CPU-minutes, not 90 s (design notes), so CI
+       holds only the reading, loop and startup benches, and the rest are
+       make targets in ``benches/long.toml``.
    * - R11
      - Checked and sound: the extra VT ln(1 + I_D/I_V) in S scales mu by a
        constant, and the X and S pairs are centred within 11 to 19 mV.
