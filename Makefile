@@ -6,7 +6,7 @@ CELLS := bias ptat_amp frontend vtc_ramp vtc_comp tcomp ctoi gro
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist logic gates check test signoff reading long power supply first steps inaccuracy clean
+.PHONY: all netlist logic gates check test signoff reading-27 long reading power supply first steps inaccuracy clean
 
 all: netlist logic gates
 
@@ -59,12 +59,12 @@ signoff: all
 	done
 
 # one transistor reading at 27 C, typical corner
-reading: all
-	signoff sim signoff/begonia.toml reading --corner tt --at temp=27
+reading-27: all
+	signoff sim benches/long.toml reading --corner tt --at temp=27
 
 # benches too long for CI, one corner each: make power CORNER=ss_cold
 CORNER ?= tt
-LONG := power supply first steps inaccuracy
+LONG := reading power supply first steps inaccuracy
 
 long: $(LONG)
 
