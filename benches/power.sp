@@ -20,11 +20,12 @@ xmacro clk en lo trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 
 .control
 save v(vdd) i(vsup) v(done) v(timed_out)
 echo "power: standby with clk running, then one reading"
-stop when v(done) > 0.9
+stop when v(done) > 1.5
 tran 10n 80u
 let n = length(time) - 1
 let half = v(vdd)[n] / 2
-let done_seen = v(done)[n] gt half
+meas tran t_done find time when v(done)=half rise=1
+let done_seen = t_done gt 0
 let timeout_seen = v(timed_out)[n] gt half
 
 * standby after the supply has settled, clk toggling

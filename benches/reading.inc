@@ -11,13 +11,15 @@ save v(vdd) v(done) v(timed_out) v(xmacro.xana.xtime.tinp) v(xmacro.xana.ramp_rs
 + v(x12) v(x11) v(x10) v(x9) v(x8) v(x7) v(x6) v(x5) v(x4) v(x3) v(x2) v(x1) v(x0)
 + v(s11) v(s10) v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
 + v(z11) v(z10) v(z9) v(z8) v(z7) v(z6) v(z5) v(z4) v(z3) v(z2) v(z1) v(z0)
-echo "reading: transient until done"
-stop when v(done) > 0.9
-tran 10n 60u
+echo "reading: one reading from enable"
+tran 10n 48u
 let n = length(time) - 1
 let half = v(vdd)[n] / 2
 
-* decode the result pins at the end
+* done is a one-cycle pulse; the result pins hold until en falls
+meas tran t_done find time when v(done)=half rise=1
+let done_seen = t_done gt 0
+let done_us = t_done * 1e6
 let z_count = 0
 let s_count = 0
 let x_raw = 0
@@ -27,9 +29,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let x_raw = x_raw + 2 ^ $k * (v(x$k)[n] gt half)
 end
 let x_count = x_raw - 4096 * (v(x12)[n] gt half)
-let done_seen = v(done)[n] gt half
 let timeout_seen = v(timed_out)[n] gt half
-let done_us = time[n] * 1e6
 
 * S crossing: third ramp release to third tinp rise
 meas tran t_release find time when v(xmacro.xana.ramp_rst_b)=half fall=3
