@@ -55,3 +55,5 @@ Each entry is a design failure met on the way, with its cause and the fix. The f
 **Whole delay line switching in one timestep.** At ngspice's default charge tolerance (1e-14 C), the charge of a 5 fF node lies under the truncation-error tolerance. When both comparators fired, the solver took one 1.9 ns step in which all 26 stages of both delay lines of the offset injection switched at once, so the Z window never opened and Z read 0 (seen at tt in a reading run saved to a waveform). A looser timestep tolerance (`xtrtol = 7`) and device bypass gave the same kind of error, and bypass also moved X by 8 counts. The chain benches set `chgtol = 1e-15` (`benches/options.inc`), with which the window opens for 14.5 ns. At 1e-16 the comparator crossings still moved by about 6 ns in absolute time, common to both comparators; how much of that remains in X is not measured yet.
 
 **Simulation time of a reading.** The plan budgeted 90 s of CPU time for one transistor reading. With the tolerances that give a correct Z, one reading takes about 40 to 60 min of one core, because the ring runs about 1,200 periods at some 50 timepoints a period and every timepoint evaluates about 750 transistors. The ramp was steepened from 0.3 to 0.37 V/us, which cuts S to about 900 counts and the ring periods with it. At this cost only the reading, loop and startup benches fit in CI; the power, supply, first, steps and inaccuracy benches run from `benches/long.toml` as make targets.
+
+**Result pins read mid-edge.** The reading bench stopped the transient as done crossed 0.9 V and decoded the result pins at that instant. Done and the result registers change on the same clock edge, so at ff_hot (1.98 V, decoding threshold 0.99 V) every pin still read low and the reading showed S = 0. The bench now runs to a fixed 48 us, takes the done time from a measurement, and decodes the pins, which hold until en falls, at the end.
