@@ -56,8 +56,12 @@ def fit():
     else:
         simulate(READING_CONFIG, "reading")
         simulate(BLOCK_CONFIG, "frontend_tb")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
+    # name the commit that the logs were simulated on, when it is not HEAD
+    if "--commit" in sys.argv:
+        commit = sys.argv[sys.argv.index("--commit") + 1]
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip() or "unknown"
 
     # readings at code 64 across the range
     points = []

@@ -10,7 +10,7 @@ A reading is three conversions through one path:
 | X | a dVBE against VBE | X = sign x (count - Z) |
 | S | VBE + a dVBE against ground | S = count - Z |
 
-The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `scripts/fit_constants.py` from typical transistor readings at -40, 27 and 125 C into `benches/constants.json`. That file is not committed yet, because no reading with the final simulator settings has completed.
+The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `scripts/fit_constants.py` from typical transistor readings at -40, 27 and 125 C into `benches/constants.json`: A = 714.3 C and B = -295.25 C, from the readings listed below.
 
 ```
             +-------+  ib   +----------+ pg  +-------------------------------+ vp  +----------+ tinp +-------+ sign
@@ -64,13 +64,26 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | ptat_phase_margin | at least 45 deg | 49.3 deg (ff_hot), 50.0 (tt), 53.0 (ss_cold) | CI | schematic |
 | bias_startup | at most 10 us | 0.76 us worst (ss_cold) | CI | schematic |
 | ptat_startup | at most 10 us | 10.64 us at ss_cold, missed; 7.67 at tt, 5.57 at ff_hot | CI | schematic |
-| reading_typical, reading_corners, resolution | see the specification | not measured in CI | reading bench, outside CI | |
+| reading_typical | within 2 C, tt, code 64 | -40 C: +0.05, 27 C: -0.09, 125 C: +0.04 C | reading bench, outside CI | schematic |
+| resolution | at most 0.5 C a code | 0.38 C (tt), 0.37 C (ss_cold) | reading bench, outside CI | schematic |
+| reading_corners | within 10 C | ss_cold at 27 C reads -0.64 C off; the corner temperatures are not measured yet | reading bench, outside CI | schematic |
 | energy, standby | at most 2 nJ, 50 nA | not measured | power bench, outside CI | |
 | inaccuracy, inaccuracy_mismatch | within 3 C | not measured | inaccuracy bench, outside CI | |
 | reversals, missing_codes | 0 | not measured | steps bench, outside CI | |
 | supply_shift | within 1 C | not measured | supply bench, outside CI | |
 | first_reading_time, first_reading_error | 50 us, 1 C | not measured | first bench, outside CI | |
 | model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built | | |
+
+The reading figures come from `signoff run signoff/begonia.toml` on commit 04c1278, when the reading bench was still in CI, converted with `benches/post.py` and the constants above. A and B were fitted from the same three typical readings, so the typical errors are the residuals of a straight line through mu, not an independent check. The counts were:
+
+| Corner and temperature | Z | X | S | S crossing after ramp release |
+|---|---|---|---|---|
+| tt, -40 C | 4 | -217 | 761 | 4.43 us |
+| tt, 27 C | 4 | -91 | 929 | 3.67 us |
+| tt, 125 C | 4 | 189 | 1069 | 2.98 us |
+| ss_cold, 27 C | 4 | -96 | 965 | 4.91 us |
+
+In that run the ff_hot readings decoded the result pins while they were still switching (design notes), and the ss_cold reading at -40 C had not finished. Each tt reading took 65 to 80 min of one core with eight runs side by side.
 
 Block figures that the rows depend on:
 
