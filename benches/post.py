@@ -17,21 +17,24 @@ def reading(figures, constants):
     yield "resolution_c", readout.resolution_c(figures["s_count"], constants)
 
 
-def supply(figures, constants):
-    if figures["done_high"] != 1 or figures["timeout_seen"] != 0:
+def reading_pair(figures, constants, done, early, late):
+    """Temperatures of two readings in one run, and the later one less the earlier."""
+    if figures[done] != 1 or figures["timeout_seen"] != 0:
         raise readout.ReadoutError("the second reading did not complete")
-    low = readout.temperature_c(figures["x_low"], figures["s_low"], constants)
-    high = readout.temperature_c(figures["x_high"], figures["s_high"], constants)
+    first_c = readout.temperature_c(figures[f"x_{early}"], figures[f"s_{early}"], constants)
+    second_c = readout.temperature_c(figures[f"x_{late}"], figures[f"s_{late}"], constants)
+    return first_c, second_c
+
+
+def supply(figures, constants):
+    low, high = reading_pair(figures, constants, "done_high", "low", "high")
     yield "reading_low_c", low
     yield "reading_high_c", high
     yield "shift_c", high - low
 
 
 def first(figures, constants):
-    if figures["done_late"] != 1 or figures["timeout_seen"] != 0:
-        raise readout.ReadoutError("the later reading did not complete")
-    early = readout.temperature_c(figures["x_first"], figures["s_first"], constants)
-    late = readout.temperature_c(figures["x_late"], figures["s_late"], constants)
+    early, late = reading_pair(figures, constants, "done_late", "first", "late")
     yield "first_c", early
     yield "settled_c", late
     yield "error_c", early - late

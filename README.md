@@ -102,7 +102,7 @@ The ramp capacitor was reduced after `vtc_tb` last ran, so its slope figures are
 
 You need the tools that CI installs or finds (`.ci/run`): ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
-Take one transistor reading at 27 C on the typical corner, which prints the counts and, once `benches/constants.json` exists, the temperature:
+Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature:
 
 ```
 make reading-27
