@@ -31,7 +31,9 @@ coverage exists today. A bench named there that is still on the pending list
        clk cycles (20 us) counted from ramp release, flagged on the
        ``timed_out`` output.
      - Reading bench at ss_cold prints ``s_cross_us``; a timed-out reading
-       fails the post script. Covered now; the ramp is 0.37 V/us at tt.
+       fails the post script. The S crossing came 6.54 us after release at
+       ss_cold and -40 C (reading bench outside CI, commit 04c1278), within
+       the 20 us time-out; the ramp is 0.37 V/us at tt.
    * - R2
      - The ramp was sized to 1.45 V while the highest crossing reached
        1.52 V, and its source needed 20 mV of saturation voltage at 1.62 V. A
