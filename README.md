@@ -96,8 +96,10 @@ Block figures that the rows depend on:
 | R2 bottom switch | 225 ohm to ground, 148 ohm to E | frontend_tb, tt |
 | Offset-injection N = (Tcom + restart phase) / T | 4.29 (tt), 4.24 (ss_cold), 4.39 (ff_hot) | time_tb |
 | Ring period | 3.47 ns (tt), 4.50 (ss_cold), 3.29 (ff_hot), with a fixed 0.25 uA bias | time_tb |
-
-The ramp capacitor was reduced after `vtc_tb` last ran, so its slope figures are not quoted here.
+| Ramp slope, 0.2 to 1.2 V | 0.361 V/us (tt), 0.322 (ss_cold), 0.409 (ff_hot), with a fixed 0.25 uA bias | vtc_tb |
+| Ramp slope near 1.4 V over slope near 0.4 V | 0.985 (tt), 0.978 (ss_cold), 0.984 (ff_hot) | vtc_tb |
+| Lowest comparator top plate after a 1.40 V step | 0.141 V (tt), 0.210 (ss_cold), 0.038 (ff_hot) | vtc_tb |
+| Crossing shift V_s, ramp kick at a trip | 93 mV and 0.011 mV at ff_hot | vtc_tb |
 
 ## Running it
 
