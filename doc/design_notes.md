@@ -16,6 +16,8 @@ Each entry is a design failure met on the way, with its cause and the fix. The f
 
 **Slow PTAT loop start-up.** The loop first took 16 us to settle. The compensation capacitor on the first-stage output slewed on a 0.25 uA tail, and about 1.5 pF of front-end gates on pg slewed on 0.375 uA. Pulling the first stage to ground overshot, presetting it through a switch only moved the slew, and an NMOS switch gated by the start-up node stayed off through body effect. A 2 uA sink that pulls the first stage onto a switched lvt clamp at the load's current density, and a 1 uA sink on pg, both released once sense_a rises, brought the settling to 7.7 us at tt (`startup`).
 
+**PTAT start-up at ss_cold.** The loop settles to 1 % in 10.64 us at ss_cold, against 10 us (`startup`). Doubling the sink that pulls pg at start-up (M34, W = 32 um) gave 10.41 us at ss_cold but slowed tt from 7.67 to 7.94 us. Doubling the sink that pulls the first stage onto its clamp (M35, W = 64 um) gave 12.86 us at ss_cold. Neither was kept. The settling is set by the loop's own response after the first 0.7 us, which waits for the reference, so a faster loop (the redesign that the offset also needs) is the way to meet it.
+
 **Amplifier offset against loop stability.** The first amplifier has an offset sigma of 2.39 mV over 30 mismatch samples at tt (`amp_offset_tb`), against 0.2 mV. The input pair is not the problem (1600 um2 a side gives about 0.12 mV); the lvt load mirror is, because the kit's lvt PMOS has the largest threshold mismatch and the load must be lvt for headroom at 1.62 V and -40 C. Three larger-load designs were tried. A W = 2 um, L = 20 um mirror gave 0.565 mV but put the mirror pole near the 140 kHz crossover (28 deg, 26.5 us start-up). Doubling the tail current and the compensation capacitor gave 0.428 mV and 50 deg but a 12.4 us start-up. A smaller capacitor moved the crossover back onto the mirror pole (29.6 deg, 19 us). The committed amplifier is still the first cut. A folded first stage that keeps the large matched devices on static bias nodes is the next design to try. Note that the load's share of the offset is PTAT and behaves as a gain error that the 27 C trim removes, so the pair's share is what the budget must hold.
 
 **Low loop gain at ff_hot.** The loop gain is 28 dB at ff_hot (40.6 dB at tt), because the tail device has little headroom at the 0.42 V common mode. It leaves a systematic offset of -3.2 mV there (`amp_offset_tb` without mismatch), which any redesign must remove.
