@@ -65,7 +65,7 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | bias_startup | at most 10 us | 0.76 us worst (ss_cold) | CI | schematic |
 | ptat_startup | at most 10 us | 10.64 us at ss_cold, missed; 7.67 at tt, 5.57 at ff_hot | CI | schematic |
 | reading_typical | within 2 C, tt, code 64 | -40 C: +0.05, 27 C: -0.09, 125 C: +0.04 C | reading bench, outside CI | schematic |
-| resolution | at most 0.5 C a code | 0.38 C (tt), 0.37 C (ss_cold) | reading bench, outside CI | schematic |
+| resolution | at most 0.5 C a code | 0.38 C (tt), 0.37 C (ss_cold), 0.46 C (ff_hot) | reading bench, outside CI | schematic |
 | reading_corners | within 10 C | tt at 27 C: -0.09 C, ss_cold at -40 C: +2.78 C; ff_hot not measured yet | reading bench, outside CI | schematic |
 | energy, standby | at most 2 nJ, 50 nA | not measured | power bench, outside CI | |
 | inaccuracy, inaccuracy_mismatch | within 3 C | not measured | inaccuracy bench, outside CI | |
@@ -83,6 +83,7 @@ The reading figures come from `signoff run signoff/begonia.toml` on commit 04c12
 | tt, 125 C | 4 | 189 | 1069 | 2.98 us |
 | ss_cold, 27 C | 4 | -96 | 965 | 4.91 us |
 | ss_cold, -40 C | 4 | -232 | 836 | 6.54 us |
+| ff_hot, 27 C (`make reading CORNER=ff_hot`, commit e810b85) | 4 | -76 | 778 | 2.67 us |
 
 In that run the ff_hot readings decoded the result pins while they were still switching (design notes). Each tt reading took 65 to 80 min of one core, and the ss_cold reading at -40 C about 95 min, with eight runs side by side.
 
