@@ -10,7 +10,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
 all: netlist logic gates
 
-RTL := rtl/counter.sv rtl/sequencer.sv rtl/begonia_logic.sv
+RTL := rtl/count_decode.sv rtl/sequencer.sv rtl/begonia_logic.sv
 
 logic: build/rtl/begonia_logic.vvp build/rtl/step_index.vvp
 

@@ -8,8 +8,8 @@ module begonia_logic (
     input  logic [6:0]         trim_in,
     input  logic               cal,
     input  logic [15:0]        expected,
-    input  logic               prescale1,
-    input  logic               prescale0,
+    input  logic [7:0]         period,
+    input  logic [4:0]         phase,
     input  logic               tinp,
     input  logic               tinn,
     input  logic               sign,
@@ -27,14 +27,14 @@ module begonia_logic (
     output logic               mode_x,
     output logic               mode_s,
     output logic               ring_rst,
-    output logic               count_clear
+    output logic               read
 );
 
     logic        gated_clk;
     logic [1:0]  wake_sync;
     logic        rst_n;
-    logic        sequencer_clear;
-    logic [11:0] count;
+    logic [11:0] decoded_count;
+    logic        decoded_valid;
 
     // gate clk with en so that no flop toggles while powered down
     assign gated_clk = clk & en;
@@ -48,35 +48,35 @@ module begonia_logic (
     assign rst_n = en & wake_sync[1];
     assign pd    = ~rst_n;
 
-    sequencer sequencer (
-        .clk         (gated_clk),
-        .rst_n       (rst_n),
-        .start       (start),
-        .tinp        (tinp),
-        .tinn        (tinn),
-        .sign        (sign),
-        .count       (count),
-        .track       (track),
-        .ramp_rst    (ramp_rst),
-        .zero        (zero),
-        .mode_x      (mode_x),
-        .mode_s      (mode_s),
-        .ring_rst    (ring_rst),
-        .count_clear (sequencer_clear),
-        .x           (x),
-        .s           (s),
-        .z           (z),
-        .done        (done),
-        .timed_out   (timed_out)
+    // decode the gated taps and period count
+    count_decode count_decode (
+        .period (period),
+        .phase  (phase),
+        .count  (decoded_count),
+        .valid  (decoded_valid)
     );
 
-    assign count_clear = sequencer_clear | ~rst_n;
-
-    counter counter (
-        .prescale1 (prescale1),
-        .prescale0 (prescale0),
-        .clear     (count_clear),
-        .count     (count)
+    sequencer sequencer (
+        .clk           (gated_clk),
+        .rst_n         (rst_n),
+        .start         (start),
+        .tinp          (tinp),
+        .tinn          (tinn),
+        .sign          (sign),
+        .decoded_count (decoded_count),
+        .decoded_valid (decoded_valid),
+        .track         (track),
+        .ramp_rst      (ramp_rst),
+        .zero          (zero),
+        .mode_x        (mode_x),
+        .mode_s        (mode_s),
+        .ring_rst      (ring_rst),
+        .read          (read),
+        .x             (x),
+        .s             (s),
+        .z             (z),
+        .done          (done),
+        .timed_out     (timed_out)
     );
 
     // trim search not built yet: the host code is used as it is

@@ -12,14 +12,15 @@ module sequencer #(
     input  logic               tinp,
     input  logic               tinn,
     input  logic               sign,
-    input  logic [11:0]        count,
+    input  logic [11:0]        decoded_count,
+    input  logic               decoded_valid,
     output logic               track,
     output logic               ramp_rst,
     output logic               zero,
     output logic               mode_x,
     output logic               mode_s,
     output logic               ring_rst,
-    output logic               count_clear,
+    output logic               read,
     output logic signed [12:0] x,
     output logic        [11:0] s,
     output logic        [11:0] z,
@@ -30,13 +31,17 @@ module sequencer #(
     typedef enum logic [2:0] {WAKE, TRACK, HOLD, RAMP, READ, IDLE} state_t;
     typedef enum logic [1:0] {CONV_Z, CONV_X, CONV_S} conversion_t;
 
-    state_t      state;
-    conversion_t conversion;
+    state_t      state, next_state;
+    conversion_t conversion, next_conversion;
     logic [6:0]  cycles;
     logic [1:0]  tinp_sync, tinn_sync;
     logic [2:0]  start_sync;
+    logic        both_high;
     logic        both_risen;
+    logic        timeout;
+    logic        capture;
     logic        start_pulse;
+    logic [11:0] count;
     logic [11:0] z_count;
     logic        sign_held;
     logic signed [12:0] net_count;
@@ -53,99 +58,134 @@ module sequencer #(
             start_sync <= {start_sync[1:0], start};
         end
 
-    assign both_risen = tinp_sync[1] & tinn_sync[1];
+    assign both_high   = tinp_sync[0] & tinn_sync[0];
+    assign both_risen  = tinp_sync[1] & tinn_sync[1];
     assign start_pulse = start_sync[1] & ~start_sync[2];
+    assign timeout     = (cycles == TIMEOUT_CYCLES - 1);
+    assign capture     = (state == RAMP) && (both_risen || timeout);
     assign net_count   = $signed({1'b0, count}) - $signed({1'b0, z_count});
 
     // step through wake-up and the three conversions
+    always_comb begin
+        next_state      = state;
+        next_conversion = conversion;
+        case (state)
+            WAKE:
+                if (cycles == WAKE_CYCLES - 1) begin
+                    next_state      = TRACK;
+                    next_conversion = CONV_Z;
+                end
+            TRACK:
+                if (cycles == TRACK_CYCLES - 1)
+                    next_state = HOLD;
+            HOLD:
+                next_state = RAMP;
+            RAMP:
+                if (capture)
+                    next_state = READ;
+            READ:
+                case (conversion)
+                    CONV_Z: begin
+                        next_state      = TRACK;
+                        next_conversion = CONV_X;
+                    end
+                    CONV_X: begin
+                        next_state      = TRACK;
+                        next_conversion = CONV_S;
+                    end
+                    default:
+                        next_state = IDLE;
+                endcase
+            IDLE:
+                if (start_pulse) begin
+                    next_state      = TRACK;
+                    next_conversion = CONV_Z;
+                end
+            default:
+                next_state = WAKE;
+        endcase
+    end
+
+    // Register the analog controls from the next state. A decode of the state
+    // would glitch as the state bits change, and each glitch would reach a
+    // reset or switch in the analog path.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state      <= WAKE;
             conversion <= CONV_Z;
-            cycles     <= '0;
-            z_count    <= '0;
-            sign_held  <= 1'b0;
-            x          <= '0;
-            s          <= '0;
-            z          <= '0;
-            done       <= 1'b0;
-            timed_out  <= 1'b0;
+            track      <= 1'b0;
+            ramp_rst   <= 1'b1;
+            zero       <= 1'b1;
+            mode_x     <= 1'b0;
+            mode_s     <= 1'b0;
         end else begin
-            done <= 1'b0;
-            case (state)
-                WAKE: begin
-                    cycles <= cycles + 7'd1;
-                    if (cycles == WAKE_CYCLES - 1) begin
-                        cycles     <= '0;
-                        conversion <= CONV_Z;
-                        timed_out  <= 1'b0;
-                        state      <= TRACK;
-                    end
-                end
-                TRACK: begin
-                    cycles <= cycles + 7'd1;
-                    if (cycles == TRACK_CYCLES - 1) begin
-                        cycles <= '0;
-                        state  <= HOLD;
-                    end
-                end
-                HOLD:
-                    state <= RAMP;
-                RAMP: begin
-                    cycles <= cycles + 7'd1;
-                    if (both_risen) begin
-                        sign_held <= sign;
-                        state     <= READ;
-                    end else if (cycles == TIMEOUT_CYCLES - 1) begin
-                        sign_held <= sign;
-                        timed_out <= 1'b1;
-                        state     <= READ;
-                    end
-                end
-                READ: begin
-                    cycles <= '0;
-                    case (conversion)
-                        CONV_Z: begin
-                            z_count    <= count;
-                            conversion <= CONV_X;
-                            state      <= TRACK;
-                        end
-                        CONV_X: begin
-                            x          <= sign_held ? net_count : -net_count;
-                            conversion <= CONV_S;
-                            state      <= TRACK;
-                        end
-                        default: begin
-                            s     <= net_count[12] ? 12'd0 : net_count[11:0];
-                            z     <= z_count;
-                            done  <= 1'b1;
-                            state <= IDLE;
-                        end
-                    endcase
-                end
-                IDLE:
-                    if (start_pulse) begin
-                        conversion <= CONV_Z;
-                        timed_out  <= 1'b0;
-                        state      <= TRACK;
-                    end
-                default:
-                    state <= WAKE;
-            endcase
+            state      <= next_state;
+            conversion <= next_conversion;
+            track      <= (next_state == TRACK);
+            ramp_rst   <= (next_state != RAMP);
+            zero       <= (next_conversion == CONV_Z);
+            mode_x     <= (next_conversion == CONV_X) && (next_state != IDLE);
+            mode_s     <= (next_conversion == CONV_S) && (next_state != IDLE);
         end
 
-    // decode the analog controls
-    always_comb begin
-        track       = (state == TRACK);
-        ramp_rst    = (state != RAMP);
-        zero        = (conversion == CONV_Z);
-        mode_x      = (conversion == CONV_X) && (state != IDLE);
-        mode_s      = (conversion == CONV_S) && (state != IDLE);
-        count_clear = (state == TRACK) || (state == WAKE) || (state == IDLE);
+    // Hold the ring, its counter and the time comparator in reset outside
+    // RAMP, so that they are in reset before the comparator outputs fall at
+    // the next track and the ring sits on its keepers until the window opens.
+    assign ring_rst = ramp_rst;
 
-        // hold the ring and the time comparator from READ on, so that both
-        // are in reset before the comparator outputs fall at the next track
-        ring_rst    = count_clear || (state == READ);
-    end
+    // Open the tap gates as soon as the first synchronizer stage has both
+    // outputs high, at least one cycle ahead of the capture.
+    assign read = ~ramp_rst & both_high;
+
+    // capture the count and the sign before the ring is reset
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            count     <= '0;
+            sign_held <= 1'b0;
+        end else if (capture) begin
+            count     <= decoded_count;
+            sign_held <= sign;
+        end
+
+    // count cycles and flag failed conversions
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            cycles    <= '0;
+            timed_out <= 1'b0;
+        end else begin
+            if (next_state != state)
+                cycles <= '0;
+            else if (state == WAKE || state == TRACK || state == RAMP)
+                cycles <= cycles + 7'd1;
+
+            if ((state == WAKE || state == IDLE) && next_state == TRACK)
+                timed_out <= 1'b0;
+            else if (capture && !(both_risen && decoded_valid))
+                timed_out <= 1'b1;
+        end
+
+    // form the results
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            z_count <= '0;
+            x       <= '0;
+            s       <= '0;
+            z       <= '0;
+            done    <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (state == READ)
+                case (conversion)
+                    CONV_Z:
+                        z_count <= count;
+                    CONV_X:
+                        x <= sign_held ? net_count : -net_count;
+                    default: begin
+                        s    <= net_count[12] ? 12'd0 : net_count[11:0];
+                        z    <= z_count;
+                        done <= 1'b1;
+                    end
+                endcase
+        end
 
 endmodule

@@ -25,13 +25,24 @@ def declared_order(rtl_path):
 def net_names(module):
     """Map yosys bit numbers to readable net names, ports first."""
     names = {}
+    taken = set()
+
+    def claim(bit, name):
+        if bit in names or bit in ("0", "1", "x", "z", 0, 1):
+            return
+        # two nets can clean up to the same name, and sharing it would short them
+        if name in taken:
+            name = f"{name}_n{bit}"
+        names[bit] = name
+        taken.add(name)
+
     for name, port in module["ports"].items():
         for index, bit in enumerate(port["bits"]):
-            names.setdefault(bit, port_bit_name(name, index, len(port["bits"])))
+            claim(bit, port_bit_name(name, index, len(port["bits"])))
     for name, net in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
         for index, bit in enumerate(net["bits"]):
             clean = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\$"))
-            names.setdefault(bit, port_bit_name(clean, index, len(net["bits"])))
+            claim(bit, port_bit_name(clean, index, len(net["bits"])))
     return names
 
 
