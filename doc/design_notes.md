@@ -16,11 +16,17 @@ Each entry is a design failure met on the way, with its cause and the fix. The f
 
 **Slow PTAT loop start-up.** The loop first took 16 us to settle. The compensation capacitor on the first-stage output slewed on a 0.25 uA tail, and about 1.5 pF of front-end gates on pg slewed on 0.375 uA. Pulling the first stage to ground overshot, presetting it through a switch only moved the slew, and an NMOS switch gated by the start-up node stayed off through body effect. A 2 uA sink that pulls the first stage onto a switched lvt clamp at the load's current density, and a 1 uA sink on pg, both released once sense_a rises, brought the settling to 7.7 us at tt (`startup`).
 
-**PTAT start-up at ss_cold.** The loop settles to 1 % in 10.64 us at ss_cold, against 10 us (`startup`). Doubling the sink that pulls pg at start-up (M34, W = 32 um) gave 10.41 us at ss_cold but slowed tt from 7.67 to 7.94 us. Doubling the sink that pulls the first stage onto its clamp (M35, W = 64 um) gave 12.86 us at ss_cold. Neither was kept. The settling is set by the loop's own response after the first 0.7 us, which waits for the reference, so a faster loop (the redesign that the offset also needs) is the way to meet it.
+**PTAT start-up at ss_cold.** The first loop settled to 1 % in 10.64 us at ss_cold, against 10 us (`startup`). Doubling the sink that pulls pg at start-up (M34, W = 32 um) gave 10.41 us at ss_cold but slowed tt from 7.67 to 7.94 us, and doubling the sink that pulls the first stage onto its clamp (M35, W = 64 um) gave 12.86 us. Neither was kept. Three causes were then found and removed.
 
-**Amplifier offset against loop stability.** The first amplifier has an offset sigma of 2.39 mV over 30 mismatch samples at tt (`amp_offset_tb`), against 0.2 mV. The input pair is not the problem (1600 um2 a side gives about 0.12 mV); the lvt load mirror is, because the kit's lvt PMOS has the largest threshold mismatch and the load must be lvt for headroom at 1.62 V and -40 C. Three larger-load designs were tried. A W = 2 um, L = 20 um mirror gave 0.565 mV but put the mirror pole near the 140 kHz crossover (28 deg, 26.5 us start-up). Doubling the tail current and the compensation capacitor gave 0.428 mV and 50 deg but a 12.4 us start-up. A smaller capacitor moved the crossover back onto the mirror pole (29.6 deg, 19 us). The committed amplifier is still the first cut. A folded first stage that keeps the large matched devices on static bias nodes is the next design to try. Note that the load's share of the offset is PTAT and behaves as a gain error that the 27 C trim removes, so the pair's share is what the budget must hold.
+- The kick was released by an NMOS on sense_a, whose trip at ss_cold (about 0.87 V) lay above the settled VBE (0.81 V). sense_a also lagged pg, so pg overshot to about 20 times the loop current and the loop spent about 5 us slewing back. A small replica of the pg diode (W/L 1 against 7.5), compared with ib/4, now releases the kick at 45 to 60 % of the final current at every corner, and a latch holds the release until pd.
+- The L = 4 sinks put about 190 um2 of gate on nbias, which 0.25 uA took about 1.2 us to charge at ss_cold. At W = 16 um and L = 2 they carry about 6.5 ib and act about 0.3 us after enable.
+- The L = 8 input pair pushed channel charge onto d1 as the sense nodes rose, holding it above vdd for about 2 us with the mirror off, and its gate charge cost 16 deg at the crossover. L = 2 removes both. The pair's own share of the offset rises from about 0.19 to about 0.38 mV by area.
 
-**Low loop gain at ff_hot.** The loop gain is 28 dB at ff_hot (40.6 dB at tt), because the tail device has little headroom at the 0.42 V common mode. It leaves a systematic offset of -3.2 mV there (`amp_offset_tb` without mismatch), which any redesign must remove.
+With the mirror into the pg diode at L = 2 and the compensation capacitor cut from 30 x 30 to 22 x 22 um, the loop settles in 3.01 us at tt, 4.28 us at ss_cold and 2.08 us at ff_hot, with 61.2, 61.6 and 62.6 deg of phase margin (`startup` and `loop`, each at its corner). Without the latch, the loop bench's operating point at ss_cold settled with the kick half on and o1 clamped. With the kick held low in pd, the latch and the kick rose together at enable, so the kick is now held high through pd. The kick switches sit below the sinks, because above them the sink drains charged through the switches in pd and added 1.5 nA to standby.
+
+**Amplifier offset against loop stability.** The first amplifier has an offset sigma of 2.39 mV over 30 mismatch samples at tt (`amp_offset_tb`), against 0.2 mV. The input pair is not the problem (1600 um2 a side gives about 0.12 mV); the lvt load mirror is, because the kit's lvt PMOS has the largest threshold mismatch and the load must be lvt for headroom at 1.62 V and -40 C. Three larger-load designs were tried. A W = 2 um, L = 20 um mirror gave 0.565 mV but put the mirror pole near the 140 kHz crossover (28 deg, 26.5 us start-up). Doubling the tail current and the compensation capacitor gave 0.428 mV and 50 deg but a 12.4 us start-up. A smaller capacitor moved the crossover back onto the mirror pole (29.6 deg, 19 us). The amplifier keeps its first-cut load mirror. A folded first stage that keeps the large matched devices on static bias nodes is the next design to try. Note that the load's share of the offset is PTAT and behaves as a gain error that the 27 C trim removes, so the pair's share is what the budget must hold.
+
+**Systematic offset at ff_hot.** The first amplifier showed -3.2 mV of offset at ff_hot (`amp_offset_tb` without mismatch), first put down to its 28 dB of loop gain. The cause was leakage into o1 from the minimum-length switch between the start-up clamp and o1: removing the switch alone gave -0.6 mV. Stronger or lvt switches leaked -5.5 to -6.7 mV. The clamp diode's source is now switched from vdd, which gives the switch the whole supply as VSG, with L = 1. The offset at ff_hot is now -0.90 mV at 0.6 V and -0.99 mV at 0.42 V of common mode, and the sigma over 30 mismatch samples at tt is 2.31 mV (`amp_offset_tb`), against 2.39 mV before.
 
 **Loop bench hiding the pg pole.** The inductor that breaks the loop also hid the front end's gate capacitance from the amplifier. `loop.sp` hangs a second front end on the amplifier side so that the pg pole is seen, and a `.nodeset` keeps the operating point off the zero-current state.
 
