@@ -6,7 +6,7 @@ CELLS := bias ptat_amp frontend vtc_ramp vtc_comp tcomp ctoi gro
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist logic gates check test signoff reading-27 long reading power supply first steps inaccuracy clean
+.PHONY: all netlist logic gates check test signoff reading-27 long reading power supply first steps inaccuracy crossed clean
 
 all: netlist logic gates
 
@@ -70,6 +70,12 @@ long: $(LONG)
 
 $(LONG): all
 	signoff sim benches/long.toml $@ --corner $(CORNER)
+
+# block benches at the crossed corners, outside CI
+CROSSED := ss_cold_high,ff_hot_low,ff_rc_high,ss_rc_low
+
+crossed: netlist
+	signoff sim benches/crossed.toml bias_tb frontend_tb vtc_tb loop startup --corner $(CROSSED)
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=nd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=ib}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {Reference for the sunk ib, built like each output unit.\nLow Vt keeps every unit in weak inversion.} 80 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MDB L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MDB L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l5 lab=nd}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l6 lab=ib}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l7 lab=ib}
@@ -27,8 +27,8 @@ C {devices/lab_pin.sym} 20 330 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l10 lab=ns1}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l11 lab=ib}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l12 lab=vdd}
-T {Two self-cascoded units give about 0.5 uA. The wide upper device\nholds the lower one at a few Ut, so the slope sags under 1 %\nwith only 0.19 V left at the top of the ramp at 1.62 V.} 80 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MSB1 L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Two self-cascoded units give about 0.5 uA. The upper device, at 16 times\nthe W/L of the lower one, holds it at a few Ut. The upper device is kept\nsmall: near the top of the ramp it leaves saturation, and the channel\ncharge of a large gate (W = 80, L = 2) coupled the ramp onto ib and\ncut the slope by 11 % at 1.62 V and 125 C.} 80 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MSB1 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l13 lab=ns1}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l14 lab=ramp}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l15 lab=ib}
@@ -38,15 +38,15 @@ C {devices/lab_pin.sym} 20 690 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l18 lab=ns2}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l19 lab=ib}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=MSB2 L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=MSB2 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l21 lab=ns2}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l22 lab=ramp}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l23 lab=ib}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=CR model=cap_mim_m3_1 W=24.2 L=24.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=CR model=cap_mim_m3_1 W=24.6 L=24.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1070 0 1 {name=l25 lab=ramp}
 C {devices/lab_pin.sym} 0 1130 0 1 {name=l26 lab=vss}
-T {C_R with the bottom plate on vss. Sized with the\ntwo comparator inputs (about 0.13 pF) for 0.37 V/us,\nwhich keeps S near 900 counts (0.4 C a code)\nwith fewer ring periods.} 40 1080 0 0 0.2 0.2 {}
+T {C_R with the bottom plate on vss. Sized with the\ntwo comparator inputs (about 0.13 pF) and the small\nsource drains for 0.37 V/us, which keeps S near\n900 counts (0.4 C a code) with fewer ring periods.} 40 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MR L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l27 lab=ramp}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l28 lab=vss}
