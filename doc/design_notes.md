@@ -28,9 +28,17 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Systematic offset at ff_hot.** The first amplifier showed -3.2 mV of offset at ff_hot (`amp_offset_tb` without mismatch), first put down to its 28 dB of loop gain. The cause was leakage into o1 from the minimum-length switch between the start-up clamp and o1: removing the switch alone gave -0.6 mV. Stronger or lvt switches leaked -5.5 to -6.7 mV. The clamp diode's source is now switched from vdd, which gives the switch the whole supply as VSG, with L = 1. The offset at ff_hot is now -0.90 mV at 0.6 V and -0.99 mV at 0.42 V of common mode, and the sigma over 30 mismatch samples at tt is 2.31 mV (`amp_offset_tb`), against 2.39 mV before.
 
+**R2 switch to E at 1.62 V and -40 C.** At ss with 1.62 V and -40 C, the S-mode switch between R2 and E measured 38 kohm against 400 ohm (`frontend_tb` at ss_cold, and at the crossed corner ss_rc_low), and a in S read 12.8 instead of 10.4 at code 64. E sits at 0.84 V there, which leaves both devices of the regular pair nearly off. The PMOS is now a low-Vt device of W = 160 um and L = 0.35 um with its body on vdd, which measures 273 ohm at ss_cold and 87 ohm at tt. Its larger drain raised the early standby figure of `startup` by about 2 nA, which is its settling transient: with enable moved to 8 us, the settled current was 2.49 against 2.35 nA at tt.
+
 **Loop bench hiding the pg pole.** The inductor that breaks the loop also hid the front end's gate capacitance from the amplifier. `loop.sp` hangs a second front end on the amplifier side so that the pg pole is seen, and a `.nodeset` keeps the operating point off the zero-current state.
 
 ## Ramp and comparators
+
+**Ramp sag at 1.62 V and 125 C.** At ff with 1.62 V and 125 C, the ramp's top slope ratio was 0.894 against 0.984 at ff_hot (`vtc_tb`). Near the top, the wide upper device of each self-cascoded unit (W = 80 um, L = 2 um) left saturation, and its channel charge coupled the ramp onto ib and cut every unit's current. The upper devices are now W = 10 um and L = 0.5 um, which gives 0.962 there and 0.990 at tt. C_R grew from 24.2 to 24.6 um a side to keep 0.361 V/us at tt, because the smaller drains took about 3 % of capacitance off the ramp node.
+
+**Ramp headroom at 125 C (open).** The remaining sag at 1.62 V and 125 C comes from headroom: the top crossing leaves 0.15 to 0.19 V, about 5 Ut, for the source. Of twelve sizings of the self-cascoded pair, none held the ratio above 0.965 there without losing linearity at tt and ss_cold. No locked corner runs the fast process at 1.62 V and 125 C, so the effect on a reading there is not measured. Closing it needs a lower ramp top or another kind of source.
+
+**Top-trip kick read across the ramp's bend.** `vtc_tb` read 0.23 to 0.85 mV of kick at the top trip at ss_cold, ss_rc_low and ff_hot_low, because its fit lines pick up the bend of the ramp near the top. Two runs whose tracked inputs were 40 mV apart differed by at most 0.05 mV around the trips, so the real kick is small but near the 0.05 LSB budget at the slow corners. The bench still needs a kick measurement that does not depend on the ramp's curvature.
 
 **Ramp sag from DIBL.** A single pfet_01v8_lvt in weak inversion (W = 20 um, L = 8 um) lost 3.5 % of its current over the ramp (slope ratio 0.965), and a longer L did not help. The regular pfet stayed near 1.0 V of VSG whatever its size, so it never reached weak inversion. A self-cascoded lvt pair (a wide, short upper device) brought the ratio to 0.987 with the same headroom (`vtc_tb`, tt).
 
@@ -65,3 +73,22 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 **Simulation time of a reading.** The plan budgeted 90 s of CPU time for one transistor reading. With the tolerances that give a correct Z, one reading takes about 40 to 60 min of one core, because the ring runs about 1,200 periods at some 50 timepoints a period and every timepoint evaluates about 750 transistors. The ramp was steepened from 0.3 to 0.37 V/us, which cuts S to about 900 counts and the ring periods with it. At this cost only the reading, loop and startup benches fit in CI; the power, supply, first, steps and inaccuracy benches run from `benches/long.toml` as make targets.
 
 **Result pins read mid-edge.** The reading bench stopped the transient as done crossed 0.9 V and decoded the result pins at that instant. Done and the result registers change on the same clock edge, so at ff_hot (1.98 V, decoding threshold 0.99 V) every pin still read low and the reading showed S = 0. The bench now runs to a fixed 48 us, takes the done time from a measurement, and decodes the pins, which hold until en falls, at the end.
+
+## Crossed corners
+
+The block benches were run once outside CI at four corners that the locked ones do not cover (`make crossed`, configuration `benches/crossed.toml`), on the schematics of commit 471e40a: ss_cold_high (ss, 1.98 V, -40 C, passives high), ff_hot_low (ff, 1.62 V, 125 C, passives low), ff_rc_high (ff, 1.98 V, 125 C, passives high) and ss_rc_low (ss, 1.62 V, -40 C, passives low). Two blocks failed and were mended (the S-mode switch to E and the ramp's top, above). The table gives the main figures after the mends, beside the nearest locked corner.
+
+| Figure | ss_cold | ss_cold_high | ss_rc_low | ff_hot | ff_hot_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| Bias output current, uA (`bias_tb`) | 0.172 | 0.197 | 0.229 | 0.378 | 0.351 | 0.287 |
+| Bias start-up, us (`startup`) | 0.758 | 0.685 | 0.613 | 0.608 | 0.645 | 0.753 |
+| PTAT loop start-up, us (`startup`) | 4.29 | 3.68 | 4.04 | 2.09 | 2.26 | 2.02 |
+| Phase margin, deg (`loop`) | 61.6 | 58.4 | 56.9 | 62.6 | 64.3 | 66.3 |
+| a at code 64, X / S (`frontend_tb`) | 10.62 / 10.43 | 10.63 / 10.48 | 10.60 / 10.42 | 10.34 / 10.22 | 10.28 / 10.11 | 10.34 / 10.22 |
+| Switch to ground (X) / to E (S), ohm | 225 / 273 | 192 / 104 | 225 / 274 | 244 / 64 | 278 / 85 | 244 / 64 |
+| Ramp slope with 0.25 uA, V/us (`vtc_tb`) | 0.321 | 0.322 | 0.407 | 0.411 | 0.410 | 0.324 |
+| Ramp top slope ratio | 0.981 | 0.992 | 0.980 | 0.993 | 0.962 | 0.993 |
+| Lowest comparator plate, V | 0.210 | 0.207 | 0.220 | 0.038 | 0.032 | 0.028 |
+| Kick at the first trip, mV | -0.003 | -0.005 | -0.021 | 0.009 | 0.000 | 0.000 |
+
+The ramp's top slope ratio at ff_hot_low (0.962) stays open, as above. The PTAT loop's error at ff_hot_low is 876 uV against 546 uV at ff_hot, which belongs to the amplifier's offset. The time path's bench (`time_tb`) was not run at the crossed corners, because the ring was being redesigned at the time.
