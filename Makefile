@@ -6,7 +6,7 @@ CELLS := bias ptat_amp frontend vtc_ramp vtc_comp tcomp ctoi gro
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist logic gates check test signoff reading-27 long reading power supply first steps inaccuracy crossed clean
+.PHONY: all netlist logic gates check test signoff reading-27 reading power supply first steps inaccuracy crossed clean
 
 all: netlist logic gates
 
@@ -60,16 +60,14 @@ signoff: all
 
 # one transistor reading at 27 C, typical corner
 reading-27: all
-	signoff sim benches/long.toml reading --corner tt --at temp=27
+	signoff sim signoff/begonia.toml reading --corner tt --at temp=27
 
-# benches too long for CI, one corner each: make power CORNER=ss_cold
+# one chain bench at one corner while designing: make power CORNER=ss_cold
 CORNER ?= tt
-LONG := reading power supply first steps inaccuracy
+CHAIN := reading power supply first steps inaccuracy
 
-long: $(LONG)
-
-$(LONG): all
-	signoff sim benches/long.toml $@ --corner $(CORNER)
+$(CHAIN): all
+	signoff sim signoff/begonia.toml $@ --corner $(CORNER)
 
 # block benches at the crossed corners, outside CI
 CROSSED := ss_cold_high,ff_hot_low,ff_rc_high,ss_rc_low

@@ -11,11 +11,13 @@ csup vdd 0 100p
 
 * the host stops clk while it waits, then pulses start 200 us after the first reading
 vhost host 0 pwl(0 0 0.5u {vdd})
-vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 124n 250n)
-vclkon clk_on 0 pwl(0 0 0.5u {vdd} 40u {vdd} 40.001u 0 225u 0 225.001u {vdd})
+vclk clk_run 0 pulse(0 {vdd} 0.5u 5n 5n 120n 250n)
+vclkon clk_on 0 pwl(0 0 60u 0 60.001u 1 225u 1 225.001u 0)
+bclk clk_src 0 v = v(clk_run) * (1 - v(clk_on))
+rclk clk_src clk 1k
+cclk clk 0 20f
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 vstart start_src 0 pwl(0 0 230u 0 230.001u {vdd} 231u {vdd} 231.001u 0)
-xbclk clk_src clk_on 0 0 host host clk sky130_fd_sc_hd__and2_1
 xben en_src 0 0 host host en sky130_fd_sc_hd__buf_2
 xbst start_src 0 0 host host start sky130_fd_sc_hd__buf_2
 xblo 0 0 0 host host lo sky130_fd_sc_hd__buf_1
@@ -31,31 +33,51 @@ save v(vdd) v(done) v(timed_out)
 + v(x12) v(x11) v(x10) v(x9) v(x8) v(x7) v(x6) v(x5) v(x4) v(x3) v(x2) v(x1) v(x0)
 + v(s11) v(s10) v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
 echo "first: first reading, wait 200 us, second reading"
-tran 20n 262u
+
+* first reading, read one clk cycle after done
+stop when v(done) > 0.8
+tran 50n 300u
+let n = length(time) - 1
+let t_first = time[n]
+let t_hold = t_first + 250n
+delete all
+stop when time > $&t_hold
+resume
 let n = length(time) - 1
 let half = v(vdd)[n] / 2
-
-* time of the first reading and its counts
-meas tran t_first find time when v(done)=half rise=1
 let time_us = (t_first - 2u) * 1e6
-let t_hold = t_first + 1u
 let x_first = 0
 let s_first = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+  let x_first = x_first + 2 ^ $k * (v(x$k)[n] gt half)
+  let s_first = s_first + 2 ^ $k * (v(s$k)[n] gt half)
+end
+let x_first = x_first - 4096 * (v(x12)[n] gt half)
+let timeout_first = v(timed_out)[n] gt half
+
+* settled reading after the start pulse at 230 us
+delete all
+stop when time > 232u
+resume
+delete all
+stop when v(done) > 0.8
+resume
+let n = length(time) - 1
+let t_late = time[n]
+let t_hold = t_late + 250n
+delete all
+stop when time > $&t_hold
+resume
+let n = length(time) - 1
 let x_late = 0
 let s_late = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
-  meas tran first_x$k find v(x$k) at=t_hold
-  meas tran first_s$k find v(s$k) at=t_hold
-  let x_first = x_first + 2 ^ $k * (first_x$k gt half)
-  let s_first = s_first + 2 ^ $k * (first_s$k gt half)
   let x_late = x_late + 2 ^ $k * (v(x$k)[n] gt half)
   let s_late = s_late + 2 ^ $k * (v(s$k)[n] gt half)
 end
-meas tran first_x12 find v(x12) at=t_hold
-let x_first = x_first - 4096 * (first_x12 gt half)
 let x_late = x_late - 4096 * (v(x12)[n] gt half)
-let done_late = (v(done)[n] gt half) * (time[n] gt 230u)
-let timeout_seen = v(timed_out)[n] gt half
+let done_late = (t_late gt 232u) * (t_late lt 299u)
+let timeout_seen = (v(timed_out)[n] gt half) + timeout_first
 
 echo "done_late = $&done_late"
 echo "timeout_seen = $&timeout_seen"
@@ -64,5 +86,6 @@ echo "s_first = $&s_first"
 echo "x_late = $&x_late"
 echo "s_late = $&s_late"
 echo "time_us = $&time_us"
+rusage all
 .endc
 .end

@@ -51,6 +51,7 @@ def deck_text(header, netlist, temp):
         netlist,
         with_root(ROOT / "benches/macro_rtl.inc"),
         with_root(ROOT / "benches/host.inc"),
+        with_root(ROOT / "benches/clk.inc"),
         with_root(ROOT / "benches/reading.inc"),
         TRIM_DRIVERS,
         ".end",

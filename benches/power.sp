@@ -4,11 +4,16 @@ begonia-therm standby current and energy a reading
 .include $ROOT/benches/options.inc
 .include $ROOT/spice/control_buffers.sp
 .include $ROOT/spice/time_path.sp
-.include $ROOT/spice/ring_prescaler.sp
+.include $ROOT/spice/ring_readout.sp
 .include $ROOT/spice/sensor_analog.sp
 .include $ROOT/spice/begonia_macro.sp
 .include $ROOT/build/logic/begonia_logic.spice
 .include $ROOT/benches/host.inc
+
+* clk through a kit buffer, because the mapped logic's clk gate draws crowbar
+* current on a slow edge and that current is part of the standby figure
+vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 124n 250n)
+xbclk clk_src 0 0 host host clk sky130_fd_sc_hd__buf_2
 .include $ROOT/benches/code64.inc
 
 xmacro clk en lo trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 lo
@@ -21,7 +26,7 @@ xmacro clk en lo trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 
 save v(vdd) i(vsup) v(done) v(timed_out)
 echo "power: standby with clk running, then one reading"
 stop when v(done) > 1.5
-tran 10n 80u
+tran 50n 80u
 let n = length(time) - 1
 let half = v(vdd)[n] / 2
 meas tran t_done find time when v(done)=half rise=1

@@ -4,6 +4,7 @@ begonia-therm reading at code 64
 .include $ROOT/benches/options.inc
 .include $ROOT/benches/macro_rtl.inc
 .include $ROOT/benches/host.inc
+.include $ROOT/benches/clk.inc
 .include $ROOT/benches/code64.inc
 .include $ROOT/benches/reading.inc
 

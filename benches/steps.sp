@@ -4,26 +4,28 @@ begonia-therm VTC input stepped across zero
 .include $ROOT/benches/options.inc
 .param step_v=0.25m
 .param cm_v=0.15
+.param probe_v=-80m
 .include $ROOT/spice/control_buffers.sp
 .include $ROOT/spice/time_path.sp
-.include $ROOT/spice/ring_prescaler.sp
+.include $ROOT/spice/ring_readout.sp
 .include $ROOT/spice/logic_cosim.sp
 .include $ROOT/benches/host.inc
+.include $ROOT/benches/clk.inc
 
 * logic and time path without the front end, so that the bench drives vp and vn
 xlogic clk en start lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ prescale1 prescale0 tinp tinn sign
++ r7 r6 r5 r4 r3 r2 r1 r0 tap4 tap3 tap2 tap1 tap0 tinp tinn sign
 + x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 + s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
 + z11 z10 z9 z8 z7 z6 z5 z4 z3 z2 z1 z0
 + done tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_done timed_out
-+ pd track ramp_rst zero mode_x mode_s ring_rst count_clear vdd 0 begonia_logic
++ pd track ramp_rst zero mode_x mode_s ring_rst read vdd 0 begonia_logic
 xbuf pd track ramp_rst zero mode_x mode_s ring_rst lo lo lo lo lo lo lo
 + pd_b track_b ramp_rst_b zero_b mode_x_b mode_s_b ring_rst_b t6 t5 t4 t3 t2 t1 t0 vdd 0 control_buffers
 xbias pd_b ib_amp ib_ramp ib_cmpp ib_cmpn ib_ring vdd 0 bias
-xtime pd_b track_b ramp_rst_b zero_b ring_rst_b count_clear ib_ramp ib_cmpp ib_cmpn ib_ring vp vn
-+ tinp tinn sign prescale1 prescale0 vdd 0 time_path
+xtime pd_b track_b ramp_rst_b zero_b ring_rst_b read ib_ramp ib_cmpp ib_cmpn ib_ring vp vn
++ tinp tinn sign r7 r6 r5 r4 r3 r2 r1 r0 tap4 tap3 tap2 tap1 tap0 vdd 0 time_path
 
 * amplifier bias input as the PTAT amplifier presents it
 xlamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,7 +44,9 @@ astepout [d_i5 d_i4 d_i3 d_i2 d_i1 d_i0] [i5 i4 i3 i2 i1 i0] step_out
 bindex index 0 v = 32 * v(i5) + 16 * v(i4) + 8 * v(i3) + 4 * v(i2) + 2 * v(i1) + v(i0)
 
 * input pair through the front end's 140 kohm, vp stepping by step_v a reading
-bvp vp_src 0 v = cm_v + step_v * (v(index) - 26)
+* The first run reads at probe_v, far enough from zero that the ring runs
+* several periods and its stage delay can be measured.
+bvp vp_src 0 v = cm_v + probe_v + step_v * (v(index) - 26)
 vvn vn_src 0 {cm_v}
 rvp vp_src vp 140k
 rvn vn_src vn 140k
@@ -52,41 +56,43 @@ bx xvalue 0 v = (v(x0) + 2 * v(x1) + 4 * v(x2) + 8 * v(x3) + 16 * v(x4) + 32 * v
 + + 128 * v(x7) + 256 * v(x8) + 512 * v(x9) + 1024 * v(x10) + 2048 * v(x11) - 4096 * v(x12)) / {vdd}
 
 .control
-save v(vdd) v(done) v(index) v(xvalue) v(xtime.ramp) v(xtime.ring_clk) v(mode_x)
+save v(vdd) v(done) v(index) v(xvalue) v(xtime.ramp) v(xtime.p0) v(mode_x)
 
-* measure the LSB from the first reading: ramp slope times ring period
+* measure the LSB from the first reading: ramp slope times stage delay
 echo "steps: first reading for the LSB"
-stop when v(done) > 0.9
-tran 10n 60u
-meas tran t_x_start find time when v(mode_x)=0.9 rise=1
-meas tran t_ramp_lo find time when v(xtime.ramp)=0.05 rise=1 from=t_x_start
-meas tran t_ramp_hi find time when v(xtime.ramp)=0.12 rise=1 from=t_x_start
-meas tran t_ring_a find time when v(xtime.ring_clk)=0.9 rise=2 from=t_x_start
-meas tran t_ring_b find time when v(xtime.ring_clk)=0.9 rise=6 from=t_x_start
-let slope = 0.07 / (t_ramp_hi - t_ramp_lo)
-let period = (t_ring_b - t_ring_a) / 4
-let lsb = slope * period
+stop when v(done) > 0.8
+tran 50n 60u
+meas tran t_x_start find time when v(mode_x)=0.8 rise=1
+meas tran t_ramp_lo find time when v(xtime.ramp)=0.15 rise=1 from=$&t_x_start
+meas tran t_ramp_hi find time when v(xtime.ramp)=0.30 rise=1 from=$&t_x_start
+meas tran t_ring_a find time when v(xtime.p0)=0.8 rise=2 from=$&t_x_start
+meas tran t_ring_b find time when v(xtime.p0)=0.8 rise=6 from=$&t_x_start
+let slope = 0.15 / (t_ramp_hi - t_ramp_lo)
+let tau = (t_ring_b - t_ring_a) / 40
+let lsb = slope * tau
 let lsb_mv = lsb * 1e3
-let period_ns = period * 1e9
+let tau_ns = tau * 1e9
 let step_new = lsb / 4
 echo "lsb_mv = $&lsb_mv"
-echo "period_ns = $&period_ns"
+echo "tau_ns = $&tau_ns"
 
-* sweep in quarter-LSB steps, one reading each
+* sweep in quarter-LSB steps around zero, one reading each
 echo "steps: sweep of 50 readings"
 alterparam step_v = $&step_new
+alterparam probe_v = 0
 reset
 stop when v(index) > 50.5
-tran 10n 700u
+tran 50n 700u
 
 * reading r converts step r - 26 and shows its X while done falls
 let r = 1
 while r < 51
   let edge = r + 1
-  meas tran t_done find time when v(done)=0.9 fall=$&edge
+  meas tran t_done find time when v(done)=0.8 fall=$&edge
   meas tran x_done find v(xvalue) at=$&t_done
   echo "x_step_$&r = $&x_done"
   let r = r + 1
 end
+rusage all
 .endc
 .end

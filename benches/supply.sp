@@ -4,18 +4,17 @@ begonia-therm reading shift from 1.62 to 1.98 V
 .include $ROOT/benches/options.inc
 .include $ROOT/benches/macro_rtl.inc
 .include $ROOT/benches/code64.inc
+.include $ROOT/benches/clk.inc
 
 * supply at 1.62 V for the first reading, 1.98 V for the second
-vsup vsrc 0 pwl(0 0 0.5u 1.62 34u 1.62 35u 1.98)
+vsup vsrc 0 pwl(0 0 0.5u 1.62 45u 1.62 46u 1.98)
 rsup vsrc vdd 1
 csup vdd 0 100p
 
 * host pins on their own supply; start pulse after the step has settled
 vhost host 0 pwl(0 0 0.5u 1.8)
-vclk clk_src 0 pulse(0 1.8 0.5u 1n 1n 124n 250n)
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} 1.8)
-vstart start_src 0 pwl(0 0 45u 0 45.001u 1.8 46u 1.8 46.001u 0)
-xbclk clk_src 0 0 host host clk sky130_fd_sc_hd__buf_2
+vstart start_src 0 pwl(0 0 60u 0 60.001u 1.8 61u 1.8 61.001u 0)
 xben en_src 0 0 host host en sky130_fd_sc_hd__buf_2
 xbst start_src 0 0 host host start sky130_fd_sc_hd__buf_2
 xblo 0 0 0 host host lo sky130_fd_sc_hd__buf_1
@@ -32,35 +31,52 @@ save v(vdd) v(done) v(timed_out)
 + v(s11) v(s10) v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
 + v(z11) v(z10) v(z9) v(z8) v(z7) v(z6) v(z5) v(z4) v(z3) v(z2) v(z1) v(z0)
 echo "supply: reading at 1.62 V, then at 1.98 V"
-tran 10n 75u
-let n = length(time) - 1
 
-* decode each reading just before the next one starts and at the end
-meas tran t_first find time when v(done)=0.7 rise=1
-let t_low = t_first + 0.5u
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
-  meas tran low_x$k find v(x$k) at=t_low
-end
+* reading at 1.62 V, decoded one clk cycle after done
+stop when v(done) > 0.7
+tran 50n 100u
+let n = length(time) - 1
+let t_hold = time[n] + 250n
+delete all
+stop when time > $&t_hold
+resume
+let n = length(time) - 1
 let z_low = 0
 let s_low = 0
 let x_low = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+  let z_low = z_low + 2 ^ $k * (v(z$k)[n] gt 0.7)
+  let s_low = s_low + 2 ^ $k * (v(s$k)[n] gt 0.7)
+  let x_low = x_low + 2 ^ $k * (v(x$k)[n] gt 0.7)
+end
+let x_low = x_low - 4096 * (v(x12)[n] gt 0.7)
+let timeout_low = v(timed_out)[n] gt 0.7
+
+* reading at 1.98 V after the start pulse at 60 us
+delete all
+stop when time > 62u
+resume
+delete all
+stop when v(done) > 0.7
+resume
+let n = length(time) - 1
+let t_high = time[n]
+let t_hold = t_high + 250n
+delete all
+stop when time > $&t_hold
+resume
+let n = length(time) - 1
 let z_high = 0
 let s_high = 0
 let x_high = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
-  meas tran low_z$k find v(z$k) at=t_low
-  meas tran low_s$k find v(s$k) at=t_low
-  let z_low = z_low + 2 ^ $k * (low_z$k gt 0.7)
-  let s_low = s_low + 2 ^ $k * (low_s$k gt 0.7)
-  let x_low = x_low + 2 ^ $k * (low_x$k gt 0.7)
   let z_high = z_high + 2 ^ $k * (v(z$k)[n] gt 0.7)
   let s_high = s_high + 2 ^ $k * (v(s$k)[n] gt 0.7)
   let x_high = x_high + 2 ^ $k * (v(x$k)[n] gt 0.7)
 end
-let x_low = x_low - 4096 * (low_x12 gt 0.7)
 let x_high = x_high - 4096 * (v(x12)[n] gt 0.7)
-let done_high = v(done)[n] gt 0.7
-let timeout_seen = v(timed_out)[n] gt 0.7
+let done_high = (t_high gt 62u) * (t_high lt 99u)
+let timeout_seen = (v(timed_out)[n] gt 0.7) + timeout_low
 
 echo "done_high = $&done_high"
 echo "timeout_seen = $&timeout_seen"
@@ -70,5 +86,6 @@ echo "s_low = $&s_low"
 echo "z_high = $&z_high"
 echo "x_high = $&x_high"
 echo "s_high = $&s_high"
+rusage all
 .endc
 .end

@@ -141,3 +141,49 @@ coverage exists today. A bench named there that is still on the pending list
        high for that time.
      - Not built yet: the trim search is pending, and this rule is in its
        pending row.
+   * - D1
+     - With phase readout, a sequencer that resets the ring for the whole
+       read cycle and captures the count at its end overwrites the frozen
+       state: an S conversion of 1,037 transitions frozen in state 7 after
+       104 rises of p0 reads 1,040, and nine codes in ten go missing.
+     - high
+     - The count and the taps are captured at the clk edge at which the
+       synchronized outputs of both comparators first read high, and the
+       ring is reset only from the next cycle on.
+     - ``tests/count_decode_tb.sv`` (through ``pytest``) checks every count
+       from 0 to 2,000 and the order of capture and reset on the RTL and on
+       the mapped cells; reading and steps benches in CI.
+   * - D2
+     - A floating ring node leaks 1 to 2 nA at ff_hot, 0.25 to 0.45 V/us on
+       5 fF. Between the reset and the window, and between the window and
+       the read, N drifts from 4.25 to 4.75 to 5.6 and code 0 of X vanishes.
+     - high
+     - A weak keeper on each ring node, driven from its own tap and enabled
+       only while the ring is gated, holds the reset state before the window
+       and the frozen state after it; the offset-injection replicas carry the
+       same off-state load.
+     - ``time_tb`` at ff_hot (count against window width with the read
+       delayed by 1 us); missing_codes at ff_hot.
+   * - D3
+     - About 9,200 clk timepoints of a reading are untouched by the TDC
+       change and the ring's 151 periods add about 10,600, so a reading costs
+       5.9 to 8.6 CPU-minutes, and bridged taps would multiply the ring's
+       timepoints.
+     - high
+     - No ring edge crosses a bridge: a kit-cell ripple counter on p0 and
+       tap gates that open only after the window. Benches stop one clk cycle
+       after done with cheap real clk edges. Reading budget 4 CPU-minutes,
+       CI 60 minutes on 8 cores.
+     - ``rusage all`` in the reading bench's log; CI wall time in the
+       README.
+   * - D4
+     - Counts cannot validate a solver setting: Z = floor(N), and X and S
+       move by at most one count for any error of N in [-0.25, 0.75), so a
+       setting that shifts N by +0.5 passes a count comparison and leaves
+       code 0 half an LSB wide.
+     - medium
+     - N, from the Z window and the mean stage delay, must agree within 0.05
+       with a run at 4 x tighter charge and truncation tolerances, at tt,
+       ss_cold and ff_hot.
+     - The reading bench prints ``n_offset`` and ``tau_ns``; the comparison
+       is in the design notes.

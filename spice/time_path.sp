@@ -1,8 +1,8 @@
 * Ramp, comparators and the time-to-count path
 
-.subckt time_path pd_b track_b ramp_rst_b zero_b ring_rst_b count_clear
+.subckt time_path pd_b track_b ramp_rst_b zero_b ring_rst_b read
 + ib_ramp ib_cmpp ib_cmpn ib_ring vp vn
-+ tinp_o tinn_o sign_o prescale1 prescale0_read vdd vss
++ tinp_o tinn_o sign_o r7 r6 r5 r4 r3 r2 r1 r0 t4 t3 t2 t1 t0 vdd vss
 
 * ramp and the two threshold comparators
 xramp pd_b ib_ramp ramp_rst_b ramp vdd vss vtc_ramp
@@ -12,9 +12,11 @@ xcmpn pd_b ib_cmpn vn ramp track_b tinn vdd vss vtc_comp
 * order, offset injection and ring
 xtcmp tinp tinn ring_rst_b sign vdd vss tcomp
 xctoi tinp tinn zero_b vbn vbp window vdd vss ctoi
-xor   window count_en vss vss vdd vdd ring_en sky130_fd_sc_hd__or2_1
-xgro  ring_en ring_rst_b ib_ring vbn vbp ring_clk vdd vss gro
-xpre  ring_clk window count_clear ring_rst_b count_en prescale1 prescale0_read vdd vss ring_prescaler
+xgro  window ring_rst_b ib_ring vbn vbp p4 p3 p2 p1 p0 vdd vss gro
+
+* period count and taps, shown only after the window
+xread p4 p3 p2 p1 p0 window ring_rst_b read r7 r6 r5 r4 r3 r2 r1 r0
++ t4 t3 t2 t1 t0 vdd vss ring_readout
 
 * outputs to the logic
 xotp tinp     vss vss vdd vdd tinp_o     sky130_fd_sc_hd__buf_1

@@ -1,149 +1,242 @@
 Time path block testbench
 
+* Use gear and a charge tolerance of 1e-16 C. At the chain's 1e-15 C the counter's kit
+* flops, whose netlists carry no junction areas, flip state within one timestep while
+* their clock is still, because their node charge lies under the tolerance.
+.option method=gear chgtol=1e-16
+.include $ROOT/spice/ring_readout.sp
+
 * split block and bench supplies
+Vring vring 0 {vdd}
 Vdut vdut 0 {vdd}
+Vread vread 0 {vdd}
 Vbench vbench 0 {vdd}
 Iib ib 0 0.25u
 
-* drive six conversions, 150 ns apart
-* Conversions are zero, +20, -20, +1, -1 and +60 ns. rst rises before the inputs fall,
-* because ctoi also gives a Tcom pulse on the falling edges and rst must mask it.
-Vtinp tinp_s 0 pwl(0 0 90n 0 90.1n {vdd} 170n {vdd} 170.1n 0
-+ 260n 0 260.1n {vdd} 320n {vdd} 320.1n 0
-+ 390n 0 390.1n {vdd} 470n {vdd} 470.1n 0
-+ 541n 0 541.1n {vdd} 620n {vdd} 620.1n 0
-+ 690n 0 690.1n {vdd} 770n {vdd} 770.1n 0
-+ 900n 0 900.1n {vdd} 960n {vdd} 960.1n 0)
-Vtinn tinn_s 0 pwl(0 0 90n 0 90.1n {vdd} 170n {vdd} 170.1n 0
-+ 240n 0 240.1n {vdd} 320n {vdd} 320.1n 0
-+ 410n 0 410.1n {vdd} 470n {vdd} 470.1n 0
-+ 540n 0 540.1n {vdd} 620n {vdd} 620.1n 0
-+ 691n 0 691.1n {vdd} 770n {vdd} 770.1n 0
-+ 840n 0 840.1n {vdd} 960n {vdd} 960.1n 0)
-Vrst rst_s 0 pwl(0 {vdd} 70n {vdd} 70.1n 0
-+ 165n 0 165.1n {vdd} 220n {vdd} 220.1n 0
-+ 315n 0 315.1n {vdd} 370n {vdd} 370.1n 0
-+ 465n 0 465.1n {vdd} 520n {vdd} 520.1n 0
-+ 615n 0 615.1n {vdd} 670n {vdd} 670.1n 0
-+ 765n 0 765.1n {vdd} 820n {vdd} 820.1n 0
-+ 955n 0 955.1n {vdd} 1010n {vdd} 1010.1n 0)
-Vzero zero_s 0 pwl(0 {vdd} 185n {vdd} 185.1n 0)
+* LSB, Tcom and start delay, measured by the first pass
+.param lsb=3.6n tcom=15n start=2n
+.param hold=2.5u
+
+* conversion schedule: reset release, tinp edge, tinn edge, read
+* The conversions are +20, zero, +1, -1, -20 and +300 LSB, one window that closes on
+* the second p0 edge, and +20 LSB with the ring held 2.5 us before and after the window.
+.param rel1=50n          inp1={rel1+20n}   inn1={inp1+20*lsb}  rd1={inn1+250n}
+.param rel2={rd1+110n}   inp2={rel2+20n}   inn2={inp2}         rd2={inn2+250n}
+.param rel3={rd2+110n}   inp3={rel3+20n}   inn3={inp3+lsb}     rd3={inn3+250n}
+.param rel4={rd3+110n}   inn4={rel4+20n}   inp4={inn4+lsb}     rd4={inp4+250n}
+.param rel5={rd4+110n}   inn5={rel5+20n}   inp5={inn5+20*lsb}  rd5={inp5+250n}
+.param rel6={rd5+110n}   inp6={rel6+20n}   inn6={inp6+300*lsb} rd6={inn6+250n}
+.param rel7={rd6+110n}   inp7={rel7+20n}   inn7={inp7+start+10*lsb-tcom} rd7={inn7+250n}
+.param rel8={rd7+110n}   inp8={rel8+hold}  inn8={inp8+20*lsb}  rd8={inn8+hold}
+.param finish={rd8+200n}
+
+* drive one conversion per line
+* Reset falls 20 ns before the first input edge and rises with the end of read, 20 ns
+* before the inputs fall, so it masks the window that ctoi opens on falling inputs.
+Vrst rst_s 0 pwl(0 {vdd}
++ {rel1} {vdd} {rel1+0.1n} 0 {rd1+50n} 0 {rd1+50.1n} {vdd}
++ {rel2} {vdd} {rel2+0.1n} 0 {rd2+50n} 0 {rd2+50.1n} {vdd}
++ {rel3} {vdd} {rel3+0.1n} 0 {rd3+50n} 0 {rd3+50.1n} {vdd}
++ {rel4} {vdd} {rel4+0.1n} 0 {rd4+50n} 0 {rd4+50.1n} {vdd}
++ {rel5} {vdd} {rel5+0.1n} 0 {rd5+50n} 0 {rd5+50.1n} {vdd}
++ {rel6} {vdd} {rel6+0.1n} 0 {rd6+50n} 0 {rd6+50.1n} {vdd}
++ {rel7} {vdd} {rel7+0.1n} 0 {rd7+50n} 0 {rd7+50.1n} {vdd}
++ {rel8} {vdd} {rel8+0.1n} 0 {rd8+50n} 0 {rd8+50.1n} {vdd})
+Vtinp tinp_s 0 pwl(0 0
++ {inp1} 0 {inp1+0.1n} {vdd} {rd1+70n} {vdd} {rd1+70.1n} 0
++ {inp2} 0 {inp2+0.1n} {vdd} {rd2+70n} {vdd} {rd2+70.1n} 0
++ {inp3} 0 {inp3+0.1n} {vdd} {rd3+70n} {vdd} {rd3+70.1n} 0
++ {inp4} 0 {inp4+0.1n} {vdd} {rd4+70n} {vdd} {rd4+70.1n} 0
++ {inp5} 0 {inp5+0.1n} {vdd} {rd5+70n} {vdd} {rd5+70.1n} 0
++ {inp6} 0 {inp6+0.1n} {vdd} {rd6+70n} {vdd} {rd6+70.1n} 0
++ {inp7} 0 {inp7+0.1n} {vdd} {rd7+70n} {vdd} {rd7+70.1n} 0
++ {inp8} 0 {inp8+0.1n} {vdd} {rd8+70n} {vdd} {rd8+70.1n} 0)
+Vtinn tinn_s 0 pwl(0 0
++ {inn1} 0 {inn1+0.1n} {vdd} {rd1+70n} {vdd} {rd1+70.1n} 0
++ {inn2} 0 {inn2+0.1n} {vdd} {rd2+70n} {vdd} {rd2+70.1n} 0
++ {inn3} 0 {inn3+0.1n} {vdd} {rd3+70n} {vdd} {rd3+70.1n} 0
++ {inn4} 0 {inn4+0.1n} {vdd} {rd4+70n} {vdd} {rd4+70.1n} 0
++ {inn5} 0 {inn5+0.1n} {vdd} {rd5+70n} {vdd} {rd5+70.1n} 0
++ {inn6} 0 {inn6+0.1n} {vdd} {rd6+70n} {vdd} {rd6+70.1n} 0
++ {inn7} 0 {inn7+0.1n} {vdd} {rd7+70n} {vdd} {rd7+70.1n} 0
++ {inn8} 0 {inn8+0.1n} {vdd} {rd8+70n} {vdd} {rd8+70.1n} 0)
+Vreadout read_s 0 pwl(0 0
++ {rd1} 0 {rd1+0.1n} {vdd} {rd1+50n} {vdd} {rd1+50.1n} 0
++ {rd2} 0 {rd2+0.1n} {vdd} {rd2+50n} {vdd} {rd2+50.1n} 0
++ {rd3} 0 {rd3+0.1n} {vdd} {rd3+50n} {vdd} {rd3+50.1n} 0
++ {rd4} 0 {rd4+0.1n} {vdd} {rd4+50n} {vdd} {rd4+50.1n} 0
++ {rd5} 0 {rd5+0.1n} {vdd} {rd5+50n} {vdd} {rd5+50.1n} 0
++ {rd6} 0 {rd6+0.1n} {vdd} {rd6+50n} {vdd} {rd6+50.1n} 0
++ {rd7} 0 {rd7+0.1n} {vdd} {rd7+50n} {vdd} {rd7+50.1n} 0
++ {rd8} 0 {rd8+0.1n} {vdd} {rd8+50n} {vdd} {rd8+50.1n} 0)
+Vzero zero_s 0 pwl(0 0 {rd1+80n} 0 {rd1+80.1n} {vdd} {rd2+90n} {vdd} {rd2+90.1n} 0)
+Vfinish finished 0 pwl(0 0 {finish} 0 {finish+1n} 1)
 
 * buffer the logic inputs
 xbtinp tinp_s 0 0 vbench vbench tinp sky130_fd_sc_hd__buf_2
 xbtinn tinn_s 0 0 vbench vbench tinn sky130_fd_sc_hd__buf_2
 xbrst rst_s 0 0 vbench vbench rst sky130_fd_sc_hd__buf_2
+xbread read_s 0 0 vbench vbench read sky130_fd_sc_hd__buf_2
 xbzero zero_s 0 0 vbench vbench zero sky130_fd_sc_hd__buf_2
 
 * place the blocks
-xgro ring_en rst ib vbn vbp ring_clk vdut 0 gro
-xctoi tinp tinn zero vbn vbp en vdut 0 ctoi
-xtcomp tinp tinn rst sign vdut 0 tcomp
-
-* model count enable and prescaler
-xrstb rst 0 0 vbench vbench rst_b sky130_fd_sc_hd__inv_1
-xcount ring_clk en rst_b 0 0 vbench vbench count_en sky130_fd_sc_hd__dfrtp_1
-xor en count_en 0 0 vbench vbench ring_en sky130_fd_sc_hd__or2_1
-xpre ring_clk pre_b rst_b 0 0 vbench vbench pre sky130_fd_sc_hd__dfrtp_1
-xpreb pre 0 0 vbench vbench pre_b sky130_fd_sc_hd__inv_1
-xsign sign 0 0 vbench vbench sign_b sky130_fd_sc_hd__inv_1
+xctoi tinp tinn zero vbn vbp window vdut 0 ctoi
+xgro window rst ib vbn vbp p4 p3 p2 p1 p0 vring 0 gro
+xread p4 p3 p2 p1 p0 window rst read r7 r6 r5 r4 r3 r2 r1 r0 t4 t3 t2 t1 t0 vread 0 ring_readout
 
 .control
-save v(ring_clk) v(count_en) v(en) v(sign) v(vdut) i(vdut)
-tran 50p 1100n
+save v(vring) v(window) v(rst) v(read) v(p0) v(t4) v(t3) v(t2) v(t1) v(t0)
++ v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) i(vring) i(vread)
 
-let half = v(vdut)[0] / 2
-echo "bench: simulated 1100 ns, threshold $&half V"
+* calibrate on the first two conversions
+* The first pass measures the LSB, Tcom and the start delay, so that the second
+* pass sets every time difference in LSB and closes one window on a p0 edge.
+tran 0.5n 700n 0 2n
+let half = v(vring)[0] / 2
+let failures = 0
+let cal_rise = -1
+let cal_late = -1
+let z_rel = -1
+let z_open = -1
+let z_close = -1
+let z_first = -1
+meas tran cal_rise when v(p0)=$&half rise=2
+meas tran cal_late when v(p0)=$&half rise=3
+meas tran z_rel when v(rst)=$&half fall=2
+meas tran z_open when v(window)=$&half rise=1 td=$&z_rel
+meas tran z_close when v(window)=$&half fall=1 td=$&z_rel
+meas tran z_first when v(p0)=$&half rise=1 td=$&z_rel
+if cal_rise < 0 or cal_late < cal_rise or z_open < z_rel or z_close < z_open or z_first < z_open
+  echo "time_tb: calibration failed"
+  let failures = failures + 1
+end
+let cal_lsb = (cal_late - cal_rise) / 10
+let cal_tcom = z_close - z_open
+let cal_start = z_first - z_open
+alterparam lsb = $&cal_lsb
+alterparam tcom = $&cal_tcom
+alterparam start = $&cal_start
+set calibration_failures = $&failures
+reset
+echo "time_tb: calibration done, second pass"
 
-* measure the ring period
-meas tran ring_a when v(ring_clk)=$&half rise=2 td=240n
-meas tran ring_b when v(ring_clk)=$&half rise=8 td=240n
-let period = (ring_b - ring_a) / 6
-let period_ns = period * 1e9
-echo "period_ns = $&period_ns"
+* run the eight conversions
+stop when v(finished) > 0.5
+tran 0.5n 20u 0 2n
+let half = v(vring)[0] / 2
+let failures = $calibration_failures
 
-* measure enable widths
-meas tran z_rise when v(en)=$&half rise=1 td=80n
-meas tran z_fall when v(en)=$&half fall=1 td=80n
-meas tran p20_rise when v(en)=$&half rise=1 td=230n
-meas tran p20_fall when v(en)=$&half fall=1 td=230n
-meas tran m20_rise when v(en)=$&half rise=1 td=380n
-meas tran m20_fall when v(en)=$&half fall=1 td=380n
-meas tran p1_rise when v(en)=$&half rise=1 td=530n
-meas tran p1_fall when v(en)=$&half fall=1 td=530n
-meas tran m1_rise when v(en)=$&half rise=1 td=680n
-meas tran m1_fall when v(en)=$&half fall=1 td=680n
-let tcom_ns = (z_fall - z_rise) * 1e9
-let en_width_p20_ns = (p20_fall - p20_rise) * 1e9
-let en_width_m20_ns = (m20_fall - m20_rise) * 1e9
-let en_width_p1_ns = (p1_fall - p1_rise) * 1e9
-let en_width_m1_ns = (m1_fall - m1_rise) * 1e9
-echo "tcom_ns = $&tcom_ns"
-echo "en_width_p20_ns = $&en_width_p20_ns"
-echo "en_width_m20_ns = $&en_width_m20_ns"
-echo "en_width_p1_ns = $&en_width_p1_ns"
-echo "en_width_m1_ns = $&en_width_m1_ns"
+* take the LSB from running edges of the long window
+let run_rel = -1
+let run_open = -1
+let run_a = -1
+let run_b = -1
+meas tran run_rel when v(rst)=$&half fall=6
+meas tran run_open when v(window)=$&half rise=1 td=$&run_rel
+meas tran run_a when v(p0)=$&half rise=2 td=$&run_open
+meas tran run_b when v(p0)=$&half rise=22 td=$&run_open
+if run_rel < 0 or run_open < run_rel or run_a < run_open or run_b < run_a
+  echo "time_tb: ring edges of the long window not found"
+  let failures = failures + 1
+end
+let tau = (run_b - run_a) / 200
+let tau_ns = tau * 1e9
+echo "tau_ns = $&tau_ns"
 
-* derive the offset in periods
-* The restart phase is one period less the delay to the first edge, so floor(n_offset) is the zero count.
-meas tran z_first when v(ring_clk)=$&half rise=1 td=80n
-let first = z_first - z_rise
-let n_offset = 1 + (z_fall - z_rise - first) / period
-let first_ns = first * 1e9
-echo "bench: first ring_clk edge $&first_ns ns after en"
+* decode every conversion
+let worst = 0
+let k = 0
+foreach conv p20 z p1 m1 m20 long edge hold
+  let k = k + 1
+  let w_rel = -1
+  let w_open = -1
+  let w_close = -1
+  let w_first = -1
+  let w_read = -1
+  meas tran w_rel when v(rst)=$&half fall=$&k
+  meas tran w_open when v(window)=$&half rise=1 td=$&w_rel
+  meas tran w_close when v(window)=$&half fall=1 td=$&w_rel
+  meas tran w_first when v(p0)=$&half rise=1 td=$&w_rel
+  meas tran w_read when v(read)=$&half rise=1 td=$&w_rel
+  if w_rel < 0 or w_open < w_rel or w_close < w_open or w_first < w_open or w_read < w_close
+    echo "time_tb: edges of conversion $conv not found"
+    let failures = failures + 1
+  end
+  let sample = w_read + 30n
+
+  * read the taps and the period count
+  let tap_code = 0
+  foreach bit 4 3 2 1 0
+    let level = -1
+    meas tran level find v(t$bit) at=$&sample
+    let failures = failures + (level lt 0)
+    let tap_code = tap_code * 2 + (level gt half)
+  end
+  let periods = 0
+  foreach bit 7 6 5 4 3 2 1 0
+    let level = -1
+    meas tran level find v(r$bit) at=$&sample
+    let failures = failures + (level lt 0)
+    let periods = periods * 2 + (level gt half)
+  end
+
+  * decode the ring state, numbered from reset
+  * The patterns are p[4:0] of states d0 to d9 as the ring steps through them:
+  * 01010 01011 01001 01101 00101 10101 10100 10110 10010 11010.
+  let ring_state = -1
+  let slot = 0
+  foreach pattern 10 11 9 13 5 21 20 22 18 26
+    if tap_code = $pattern
+      let ring_state = slot
+    end
+    let slot = slot + 1
+  end
+  if ring_state < 0
+    echo "time_tb: conversion $conv shows no valid ring state, taps $&tap_code"
+    let failures = failures + 1
+  end
+  let conv_count = 10 * periods + ring_state - 10 * (ring_state gt 0)
+
+  * compare with the window in LSB
+  let conv_error = conv_count - (w_close - w_open) / tau
+  if abs(conv_error) > worst
+    let worst = abs(conv_error)
+  end
+  echo "count_$conv = $&conv_count"
+  echo "error_$conv = $&conv_error"
+  if k = 2
+    let n_offset = 1 + (w_close - w_first) / tau
+    let start_ns = (w_first - w_open) * 1e9
+    let tcom_ns = (w_close - w_open) * 1e9
+  end
+  if k = 7
+    let edge_gap = (w_close - w_first - 10 * tau) / tau
+  end
+end
+echo "time_tb: Tcom $&tcom_ns ns, first p0 edge $&start_ns ns after the window opens"
 echo "n_offset = $&n_offset"
+echo "edge_gap_lsb = $&edge_gap"
+echo "max_error_lsb = $&worst"
 
-* count edges while count_en is high
-let clk = v(ring_clk) gt half
-let cnt = v(count_en) gt half
-let last = length(clk) - 1
-let before = last - 1
-let rising = (clk[1,$&last] - clk[0,$&before]) gt 0.5
-let counted = rising * cnt[1,$&last]
-let tafter = time[1,$&last]
-let hits = counted * (tafter gt 70n) * (tafter lt 220n)
-let edges_z = mean(hits) * length(hits)
-let hits = counted * (tafter gt 220n) * (tafter lt 370n)
-let edges_p20 = mean(hits) * length(hits)
-let hits = counted * (tafter gt 370n) * (tafter lt 520n)
-let edges_m20 = mean(hits) * length(hits)
-let hits = counted * (tafter gt 520n) * (tafter lt 670n)
-let edges_p1 = mean(hits) * length(hits)
-let hits = counted * (tafter gt 670n) * (tafter lt 820n)
-let edges_m1 = mean(hits) * length(hits)
-echo "edges_z = $&edges_z"
-echo "edges_p20 = $&edges_p20"
-echo "edges_m20 = $&edges_m20"
-echo "edges_p1 = $&edges_p1"
-echo "edges_m1 = $&edges_m1"
-
-* read the decisions
-* A level between 20 and 80 % of the supply reads as 0.5, so an unresolved decision fails.
-meas tran s_z find v(sign) at=160n
-meas tran s_p20 find v(sign) at=310n
-meas tran s_m20 find v(sign) at=460n
-meas tran s_p1 find v(sign) at=610n
-meas tran s_m1 find v(sign) at=760n
-let sign_z = (s_z gt 1.6 * half) + 0.5 * (s_z gt 0.4 * half) * (s_z lt 1.6 * half)
-let sign_p20 = (s_p20 gt 1.6 * half) + 0.5 * (s_p20 gt 0.4 * half) * (s_p20 lt 1.6 * half)
-let sign_m20 = (s_m20 gt 1.6 * half) + 0.5 * (s_m20 gt 0.4 * half) * (s_m20 lt 1.6 * half)
-let sign_p1 = (s_p1 gt 1.6 * half) + 0.5 * (s_p1 gt 0.4 * half) * (s_p1 lt 1.6 * half)
-let sign_m1 = (s_m1 gt 1.6 * half) + 0.5 * (s_m1 gt 0.4 * half) * (s_m1 lt 1.6 * half)
-echo "sign_z = $&sign_z"
-echo "sign_p20 = $&sign_p20"
-echo "sign_m20 = $&sign_m20"
-echo "sign_p1 = $&sign_p1"
-echo "sign_m1 = $&sign_m1"
-
-* measure block supply current
-* The ring current is taken in the +60 ns conversion once both delay lines have settled.
-meas tran run_a when v(ring_clk)=$&half rise=1 td=865n
-meas tran run_b when v(ring_clk)=$&half rise=7 td=865n
-meas tran i_ring avg i(vdut) from=run_a to=run_b
-meas tran i_idle avg i(vdut) from=1020n to=1100n
-let ring_ua = -i_ring * 1e6
-let idle_ua = -i_idle * 1e6
-echo "ring_ua = $&ring_ua"
-echo "idle_ua = $&idle_ua"
+* measure supply currents while the ring runs and while it holds
+let ring_run = 0
+let read_run = 0
+let hold_rel = -1
+let ring_idle = 0
+meas tran ring_run avg i(vring) from=$&run_a to=$&run_b
+meas tran read_run avg i(vread) from=$&run_a to=$&run_b
+meas tran hold_rel when v(rst)=$&half fall=8
+let idle_from = hold_rel + 0.5u
+let idle_to = hold_rel + 2u
+meas tran ring_idle avg i(vring) from=$&idle_from to=$&idle_to
+let failures = failures + (hold_rel lt 0) + (ring_run eq 0) + (ring_idle eq 0)
+let ring_run_ua = -ring_run * 1e6
+let ring_idle_ua = -ring_idle * 1e6
+let readout_run_ua = -read_run * 1e6
+echo "ring_run_ua = $&ring_run_ua"
+echo "ring_idle_ua = $&ring_idle_ua"
+echo "readout_run_ua = $&readout_run_ua"
+echo "measure_failures = $&failures"
+rusage all
 .endc
 .end
