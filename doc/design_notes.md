@@ -60,6 +60,20 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Offset injection pulses on falling inputs.** The XORs also give a Tcom-wide pulse when both comparator outputs fall at the start of tracking. The sequencer holds the ring and the time comparator in reset from the read cycle on, so both are in reset before the outputs fall, and it stores the sign when both outputs have risen, before that reset.
 
+**Phase-read ring.** The ring is now read at every stage (architecture, "TDC"), so the LSB is one stage delay. Its five gated starved stages run at tau = 2.85 ns at tt with a fixed 0.25 uA bias, 3.45 ns at ss_cold and 3.61 ns at ff_hot (`time_tb`, commit bce7506). Offset injection gives N = 4.29, 4.20 and 4.23 there. The ring with its taps takes about 0.46 pJ a period at tt, about 0.056 nJ over 120 periods, and the period counter about 0.012 nJ.
+
+**Counter flops flipping in simulation.** At chgtol = 1e-15 the kit flops of the period counter changed state within one timestep while their clock was still, and counts came out whole periods off (393 for 303 in `time_tb`). The kit's cell netlists carry no junction areas, so the charge swing of their internal nodes lies under the tolerance. `time_tb` runs at chgtol = 1e-16, about 1.5 times slower.
+
+**Uneven tap spacing.** With starvers of equal width, the nfet copy carried about half the pfet current, so the taps of falling nodes fired 0.6 LSB late, alternate codes were 1.6 and 0.4 LSB wide, and counts at tt were up to 1.2 LSB off. A three times wider nfet starver brings the spacing within +-0.4 LSB at every corner. The same change made the ring slower at the fast process than at typical (tau 3.78 ns at ff and 27 C against 2.85 ns), which the ramp does not follow.
+
+**Keepers fighting reset.** Long-L keepers held n2 low against the reset pfet at ss_cold, and long-L enable devices at the node dumped channel charge at restart. The keepers are now disabled by hold = nor(en, rst), and their enable devices are minimum size beside the node.
+
+**Spread of N.** Taking the late tap of the offset injection through a plain inverter gave N from 3.9 to 4.4 over corners. The late tap now passes through a copy of the tap Schmitt on a rising node, and the first replica stage takes its edge through the gate device, as n1 does at restart. The spread is now 0.13.
+
+**Start delay against the window.** The first transition after the window opens takes 1.5 tau at tt and 1.85 tau at ss_cold, because n1 must climb from ground to the Schmitt's upper threshold. Every count therefore lags the window by up to that much (1.30 LSB at ss_cold in `time_tb`, against the one LSB that the bench asks). N is not affected, because the first replica stage copies the same start, and Z removes the offset from X and S.
+
+**Starver model bins.** Starvers with nf > 1 and W/nf = 0.42 um carried about 35 % less current than the same number of separate devices, and W = 0.55 um at L = 6.5 um fails the model bin check at ff. The bias diodes use m instead.
+
 ## Chain
 
 **Logic held unknown at power-up.** The reset flops were cleared on the falling edge of en, and en that starts low has no edge, so the logic came up unknown in Icarus. The reset is now qualified by en itself, so it holds from power-up.
