@@ -64,10 +64,13 @@ reading-27: all
 
 # one chain bench at one corner while designing: make power CORNER=ss_cold
 CORNER ?= tt
-CHAIN := reading power supply first steps inaccuracy
+CHAIN := power supply first steps inaccuracy
+
+reading: all
+	signoff sim signoff/begonia.toml reading --corner $(CORNER)
 
 $(CHAIN): all
-	signoff sim signoff/begonia.toml $@ --corner $(CORNER)
+	signoff sim benches/chain.toml $@ --corner $(CORNER)
 
 # block benches at the crossed corners, outside CI
 CROSSED := ss_cold_high,ff_hot_low,ff_rc_high,ss_rc_low
