@@ -1,6 +1,6 @@
 # begonia-therm
 
-begonia-therm is a duty-cycled temperature sensor macro for a SKY130 power-management chip. It reads the die temperature from -40 to 125 C on a 1.62 to 1.98 V supply, with one trim point at 27 C. The conversion is in the time domain: a ramp turns each input voltage into a pulse edge, and a gated ring oscillator counts the time between two edges. Constant time-offset injection adds a fixed Tcom to every time difference, so the ring never runs in its dead zone where the difference crosses zero.
+begonia-therm is a duty-cycled temperature sensor macro for a SKY130 power-management chip. It reads the die temperature from -40 to 125 C on a 1.62 to 1.98 V supply, with one trim point at 27 C. The conversion is in the time domain: a ramp turns each input voltage into a pulse edge, and a gated ring oscillator measures the time between two edges. The ring is read at every stage, so one LSB is one stage delay (about 3 ns). Constant time-offset injection adds a fixed Tcom to every time difference, so the ring never runs in its dead zone where the difference crosses zero.
 
 A reading is three conversions through one path:
 
@@ -10,7 +10,7 @@ A reading is three conversions through one path:
 | X | a dVBE against VBE | X = sign x (count - Z) |
 | S | VBE + a dVBE against ground | S = count - Z |
 
-The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `scripts/fit_constants.py` from typical transistor readings at -40, 27 and 125 C into `benches/constants.json`: A = 714.3 C and B = -295.25 C, from the readings listed below.
+The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `scripts/fit_constants.py` from typical transistor readings at -40, 27 and 125 C into `benches/constants.json`, whose run field names the readings.
 
 ```
             +-------+  ib   +----------+ pg  +-------------------------------+ vp  +----------+ tinp +-------+ sign
@@ -18,8 +18,8 @@ The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `
             | (SV)  |      +----------+     |  Q1:Q8, Qv, R1, R2, 7-bit DAC | vn  | vtc_comp |----->|       |
             |       |-trim, mode, track ----------------------------------->+---->+----------+ tinn +-------+
             |       |-ramp_rst--> vtc_ramp (MIM) --ramp--> both vtc_comp            |  |
-            |       |                          tinp, tinn -> ctoi --window--> gro --ring_clk--> ring_prescaler
-            +-------+<----------------------------------------------------------- prescale1, prescale0 --+
+            |       |               tinp, tinn -> ctoi --window--> gro --p[4:0]--> ring_readout (kit cells)
+            +-------+<------------------------------ read ------------------------- r[7:0], t[4:0] --+
 ```
 
 ## Blocks
@@ -33,10 +33,10 @@ The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `
 | vtc_comp | xschem/vtc_comp.sch | AC-coupled, auto-zeroed threshold comparator (two copies) |
 | tcomp | xschem/tcomp.sch | Time comparator that stores which comparator fired first |
 | ctoi | xschem/ctoi.sch | Constant time-offset injection from replicas of the ring's stages |
-| gro | xschem/gro.sch | Five-stage current-starved gated ring with a clean stop |
-| ring_prescaler | spice/ring_prescaler.sp | Count enable and two-bit ripple prescaler in kit cells |
+| gro | xschem/gro.sch | Five-stage current-starved ring, gated by the window, with keepers that hold its phase and a Schmitt tap on every node |
+| ring_readout | spice/ring_readout.sp | Eight-bit ripple counter of p0 rises and the gates that show it and the taps only after the window, in kit cells |
 | sensor_analog, time_path, control_buffers | spice/ | Hand-written levels above the leaves |
-| logic | rtl/ | Sequencer and the upper ten bits of the counter, in SystemVerilog |
+| logic | rtl/ | Sequencer and the phase decoder, in SystemVerilog |
 
 The trim search, the real-number model, the drawn front end, the OpenROAD flow and the tester procedure are not built yet. They are listed in `signoff/pending`.
 

@@ -84,7 +84,30 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Whole delay line switching in one timestep.** At ngspice's default charge tolerance (1e-14 C), the charge of a 5 fF node lies under the truncation-error tolerance. When both comparators fired, the solver took one 1.9 ns step in which all 26 stages of both delay lines of the offset injection switched at once, so the Z window never opened and Z read 0 (seen at tt in a reading run saved to a waveform). A looser timestep tolerance (`xtrtol = 7`) and device bypass gave the same kind of error, and bypass also moved X by 8 counts. The chain benches set `chgtol = 1e-15` (`benches/options.inc`), with which the window opens for 14.5 ns. At 1e-16 the comparator crossings still moved by about 6 ns in absolute time, common to both comparators; how much of that remains in X is not measured yet.
 
-**Simulation time of a reading.** The plan budgeted 90 s of CPU time for one transistor reading. With the tolerances that give a correct Z, one reading takes about 40 to 60 min of one core, because the ring runs about 1,200 periods at some 50 timepoints a period and every timepoint evaluates about 750 transistors. The ramp was steepened from 0.3 to 0.37 V/us, which cuts S to about 900 counts and the ring periods with it. At this cost only the reading, loop and startup benches fit in CI; the power, supply, first, steps and inaccuracy benches run from `benches/long.toml` as make targets.
+**Simulation time of a reading.** The plan budgets one whole-chain reading at tt at 4 CPU-minutes. The first circuit took 65 to 95 CPU-minutes, and the phase-read ring, which runs about ten times fewer periods, still takes about 36. Every figure below is ngspice's own analysis time from `rusage all`, with 7 to 11 runs sharing 8 cores, so the times carry perhaps 30 % of load noise; the timepoint and iteration counts do not.
+
+What was tried on the first circuit (commit 69ddb66, the first 8 us of a reading at tt, which hold 6 us of wake-up with clk running):
+
+| Setting | Timepoints | Analysis time |
+|---|---|---|
+| clk through a kit buffer, 10 ns print step (as committed then) | 5,346 | 208 s |
+| print step 50 ns | 4,974 | 209 s |
+| clk from the source through 1 kohm, 2 ns edges | 3,450 | 134 s |
+| and KLU | 3,512 | 87 s |
+| and xtrtol = 7 | 1,751 | 51 s |
+
+An idle clk cycle cost 52 to 60 timepoints with 2 ns edges, 47 to 55 with 10 ns edges, 42 to 50 with 25 ns edges and 22 with a sine, so its edges set the cost and not the print step. Each bridged edge and each corner of the source waveform restarts the integration with a short step. The benches now take clk from the source through 1 kohm with 5 ns edges (`benches/clk.inc`), except the power bench, whose mapped logic would draw crowbar current from a slow edge.
+
+On the phase-read ring (netlists of commit bce7506, tt, 27 C, KLU, bypass, xtrtol = 7):
+
+| chgtol | Z | X | S | N | tau | Timepoints | Iterations | Analysis time |
+|---|---|---|---|---|---|---|---|---|
+| 1e-15 | 24 | -136 | 1335 | 4.367 | 3.04 ns | 40,735 | 208,219 | 1,513 s |
+| 1e-16 | 4 | -116 | 1160 | 4.353 | 3.03 ns | 78,369 | 288,388 | 2,136 s |
+
+At 1e-15 the counts are wrong: Z = 24 is four stage delays and two whole periods, because the period counter's kit flops changed state between clock edges (the same fault that `time_tb` showed). The same setting gave Z = 34 and X = -935 at ff_hot and 27 C. The chain benches therefore run at 1e-16. While the ring runs, a reading costs about 2,000 timepoints a microsecond at 1e-15, about 54 a ring period, and 3.7 to 5.1 Newton iterations a timepoint at about 7.4 ms each, for 5,669 circuit equations. Of the 975 MOSFETs of the chain, 344 are in the kit cells of the period counter and its gates and 196 in the offset injection. On an earlier, uncommitted state of the ring, a looser reltol (2e-3) took 28 % fewer timepoints over the first 22 us of a reading, and a sine clk 16 % fewer. Neither is kept, because neither has its comparison against a tighter run.
+
+The reading, supply, first, steps, inaccuracy and power benches therefore stay out of CI (`benches/chain.toml`), and their rows stay on the pending list. The next steps are fewer timepoints in the ring, through a counter whose flops are not near the charge tolerance, and fewer idle devices.
 
 **Result pins read mid-edge.** The reading bench stopped the transient as done crossed 0.9 V and decoded the result pins at that instant. Done and the result registers change on the same clock edge, so at ff_hot (1.98 V, decoding threshold 0.99 V) every pin still read low and the reading showed S = 0. The bench now runs to a fixed 48 us, takes the done time from a measurement, and decodes the pins, which hold until en falls, at the end.
 
