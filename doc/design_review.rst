@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, by
 reviewers who had no part in it and saw only the requirements and the plan.
 Each finding below was checked against the plan, the kit's models and the
 Liberty files, and the plan was changed where a fix was needed. A later
-reading of the plan and the specification added two cases (C1 and C2). No
+reading of the plan and the specification added two cases (C1 and C2), and
+the change to a phase-reading TDC had a review of its own (D1 to D4). No
 limit of the specification was eased for any of them.
 
 The last column says which bench or run covers each finding, and whether that
@@ -32,8 +33,9 @@ coverage exists today. A bench named there that is still on the pending list
        ``timed_out`` output.
      - Reading bench at ss_cold prints ``s_cross_us``; a timed-out reading
        fails the post script. The S crossing came 6.54 us after release at
-       ss_cold and -40 C (reading bench outside CI, commit 04c1278), within
-       the 20 us time-out; the ramp is 0.37 V/us at tt.
+       ss_cold and -40 C on the first circuit (commit 04c1278), within the
+       20 us time-out. The reading bench runs outside CI
+       (``benches/chain.toml``) for its cost.
    * - R2
      - The ramp was sized to 1.45 V while the highest crossing reached
        1.52 V, and its source needed 20 mV of saturation voltage at 1.62 V. A
@@ -57,7 +59,8 @@ coverage exists today. A bench named there that is still on the pending list
        comparator offset under 1/4 LSB; steps bench sweeps in quarter-LSB
        steps with the LSB measured in the same run.
      - Steps bench (reversals, missing codes, ``code0_width_lsb``) at every
-       corner. The bench is built but runs outside CI (pending).
+       corner. The bench is built but runs outside CI (pending). ``time_tb``
+       prints N (4.20 to 4.29 over corners).
    * - R4
      - About 1 fC of Miller charge from a comparator trip moves the 1.6 pF
        ramp by about 0.3 mV (0.4 LSB) and always delays the second crossing,
@@ -82,9 +85,12 @@ coverage exists today. A bench named there that is still on the pending list
        0.37 nJ, beyond 2 nJ in total.
      - high
      - Two-bit ripple prescaler and a ten-bit counter on ring_clk / 4;
-       current-starved ring with about 5 fF nodes; clk at 4 MHz.
+       current-starved ring with about 5 fF nodes; clk at 4 MHz. The
+       phase-reading TDC (D1 to D4) replaces the prescaler with a ripple
+       period counter on one tap and runs about ten times fewer periods.
      - Energy row of the power bench, with the logic as mapped kit cells.
-       The bench is built but runs outside CI (pending).
+       The bench is built but runs outside CI (pending). ``time_tb`` gives
+       about 0.056 nJ for the ring and its taps over 120 periods.
    * - R7
      - A 12-bit synchronous counter closes at 2.62 ns with derate at
        ss_n40C_1v60, against 2.45 ns.
@@ -105,17 +111,20 @@ coverage exists today. A bench named there that is still on the pending list
      - medium
      - Count enable registered on ring_clk, ring stopped only by that
        registered enable after a full-swing edge, regenerative output buffer.
-     - ``time_tb`` edge counts against enable width; reading bench. Covered
-       now; the count enable and prescaler are kit cells beside the ring.
+       With the phase-reading TDC the ring freezes on keepers instead, a
+       node held mid-swing settles to the side its Schmitt tap chose, and
+       the period counter is clocked by that same tap.
+     - ``time_tb`` counts against window width at tt, ss_cold and ff_hot,
+       including a window that closes on a p0 edge.
    * - R10
      - About 150 readings of 90 s each were counted, about 32 min on 8 cores.
      - medium
      - Runs recounted per row, mismatch samples at the typical corner only,
        planted faults aimed at the short benches.
      - CI wall time, recorded in the README. Still open: a transistor
-       reading takes 40 to 60 CPU-minutes, not 90 s (design notes), so CI
-       holds only the reading, loop and startup benches, and the rest are
-       make targets in ``benches/long.toml``.
+       reading takes about 36 CPU-minutes with the phase-reading TDC, not
+       4 (design notes, D3), so CI holds the loop and startup benches, and
+       the chain benches are make targets in ``benches/chain.toml``.
    * - R11
      - Checked and sound: the extra VT ln(1 + I_D/I_V) in S scales mu by a
        constant, and the X and S pairs are centred within 11 to 19 mV.
@@ -129,9 +138,9 @@ coverage exists today. A bench named there that is still on the pending list
      - high
      - N aimed at 4.25 (code 0 1.5 LSB wide, tolerant to about +-6 %). The
        steps bench prints the measured width of code 0.
-     - ``time_tb`` prints ``n_offset`` (4.24 to 4.39 over corners); steps
-       bench prints ``code0_width_lsb``. A mismatch run of the steps bench is
-       not built yet (pending).
+     - ``time_tb`` prints ``n_offset`` (4.20 to 4.29 over corners with the
+       phase-reading TDC); steps bench prints ``code0_width_lsb``. A mismatch
+       run of the steps bench is not built yet (pending).
    * - C2
      - After a search the trim port could return to the host's code, so a
        tester that reads ``trim`` after ``cal_done`` stores the old code.
@@ -152,7 +161,7 @@ coverage exists today. A bench named there that is still on the pending list
        ring is reset only from the next cycle on.
      - ``tests/count_decode_tb.sv`` (through ``pytest``) checks every count
        from 0 to 2,000 and the order of capture and reset on the RTL and on
-       the mapped cells; reading and steps benches in CI.
+       the mapped cells. The reading and steps benches run outside CI.
    * - D2
      - A floating ring node leaks 1 to 2 nA at ff_hot, 0.25 to 0.45 V/us on
        5 fF. Between the reset and the window, and between the window and
@@ -162,8 +171,8 @@ coverage exists today. A bench named there that is still on the pending list
        only while the ring is gated, holds the reset state before the window
        and the frozen state after it; the offset-injection replicas carry the
        same off-state load.
-     - ``time_tb`` at ff_hot (count against window width with the read
-       delayed by 1 us); missing_codes at ff_hot.
+     - ``time_tb`` at ff_hot holds the ring 2.5 us before and after a window
+       and reads it within one LSB; missing_codes at ff_hot runs outside CI.
    * - D3
      - About 9,200 clk timepoints of a reading are untouched by the TDC
        change and the ring's 151 periods add about 10,600, so a reading costs
@@ -175,7 +184,8 @@ coverage exists today. A bench named there that is still on the pending list
        after done with cheap real clk edges. Reading budget 4 CPU-minutes,
        CI 60 minutes on 8 cores.
      - ``rusage all`` in the reading bench's log; CI wall time in the
-       README.
+       README. Still open: a reading costs about 36 CPU-minutes, because the
+       period counter's kit flops need chgtol = 1e-16 (design notes).
    * - D4
      - Counts cannot validate a solver setting: Z = floor(N), and X and S
        move by at most one count for any error of N in [-0.25, 0.75), so a
@@ -186,4 +196,4 @@ coverage exists today. A bench named there that is still on the pending list
        with a run at 4 x tighter charge and truncation tolerances, at tt,
        ss_cold and ff_hot.
      - The reading bench prints ``n_offset`` and ``tau_ns``; the comparison
-       is in the design notes.
+       in the design notes is made at tt only so far.

@@ -80,7 +80,7 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Unknown states doubling clock edges.** An adc_bridge with distinct low and high thresholds passes an unknown state on every edge, and the logic saw 0 to X to 1 as two rising edges. Every bridge into the logic uses one threshold at vdd/2.
 
-**Ring clock through the logic bridges.** With ring_clk bridged into the logic, every ring edge became an event, and a ring with an adc_bridge and one toggle flop took 2.8 times the timepoints of the ring alone. The count enable and the two-bit ripple prescaler moved into kit cells beside the ring (`spice/ring_prescaler.sp`), so the logic sees a quarter of the ring rate, and the first prescaler bit is held low at its input until the read cycle.
+**Ring clock through the logic bridges.** With ring_clk bridged into the logic, every ring edge became an event, and a ring with an adc_bridge and one toggle flop took 2.8 times the timepoints of the ring alone. The count enable and the two-bit ripple prescaler moved into kit cells beside the ring (`spice/ring_prescaler.sp`), so the logic saw a quarter of the ring rate, and the first prescaler bit was held low at its input until the read cycle. The phase-read ring keeps the rule and goes further: its period counter and tap gates (`spice/ring_readout.sp`) show nothing to the logic until the window has closed.
 
 **Whole delay line switching in one timestep.** At ngspice's default charge tolerance (1e-14 C), the charge of a 5 fF node lies under the truncation-error tolerance. When both comparators fired, the solver took one 1.9 ns step in which all 26 stages of both delay lines of the offset injection switched at once, so the Z window never opened and Z read 0 (seen at tt in a reading run saved to a waveform). A looser timestep tolerance (`xtrtol = 7`) and device bypass gave the same kind of error, and bypass also moved X by 8 counts. The chain benches set `chgtol = 1e-15` (`benches/options.inc`), with which the window opens for 14.5 ns. At 1e-16 the comparator crossings still moved by about 6 ns in absolute time, common to both comparators; how much of that remains in X is not measured yet.
 
