@@ -57,16 +57,14 @@ The trim search, the real-number model, the drawn front end, the OpenROAD flow a
 
 ## Results
 
-The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit 032ae3f (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Block figures come from `signoff sim signoff/begonia.toml BENCH --corner CORNER` on the same schematics. Nothing here comes from an extracted layout, because the front end is not drawn yet.
+The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads; the CI section names its commit. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the schematics of the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| ptat_phase_margin | at least 45 deg | 49.3 deg (ff_hot), 50.0 (tt), 53.0 (ss_cold) | CI | schematic |
-| bias_startup | at most 10 us | 0.76 us worst (ss_cold) | CI | schematic |
-| ptat_startup | at most 10 us | 10.64 us at ss_cold, missed; 7.67 at tt, 5.57 at ff_hot | CI | schematic |
-| reading_typical | within 2 C, tt, code 64 | -40 C: +0.05, 27 C: -0.09, 125 C: +0.04 C | reading bench, outside CI | schematic |
-| resolution | at most 0.5 C a code | 0.38 C (tt), 0.37 C (ss_cold), 0.46 C (ff_hot) | reading bench, outside CI | schematic |
-| reading_corners | within 10 C | tt at 27 C: -0.09 C, ss_cold at -40 C: +2.78 C; ff_hot not measured yet | reading bench, outside CI | schematic |
+| ptat_phase_margin | at least 45 deg | 61.2 deg (tt), 61.6 (ss_cold), 62.6 (ff_hot) | CI | schematic |
+| bias_startup | at most 10 us | 0.66 us (tt), 0.76 (ss_cold), 0.61 (ff_hot) | CI | schematic |
+| ptat_startup | at most 10 us | 3.01 us (tt), 4.28 (ss_cold), 2.08 (ff_hot) | CI | schematic |
+| reading_typical, reading_corners, resolution | within 2 C, within 10 C, at most 0.5 C a code | not judged: the phase-read chain converts at tt and 27 C, but failed at tt and 125 C and read far off at ff and 27 C (below) | reading bench, outside CI | schematic |
 | energy, standby | at most 2 nJ, 50 nA | not measured | power bench, outside CI | |
 | inaccuracy, inaccuracy_mismatch | within 3 C | not measured | inaccuracy bench, outside CI | |
 | reversals, missing_codes | 0 | not measured | steps bench, outside CI | |
@@ -74,33 +72,33 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | first_reading_time, first_reading_error | 50 us, 1 C | not measured | first bench, outside CI | |
 | model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built | | |
 
-The reading figures come from `signoff run signoff/begonia.toml` on commit 04c1278, when the reading bench was still in CI, converted with `benches/post.py` and the constants above. A and B were fitted from the same three typical readings, so the typical errors are the residuals of a straight line through mu, not an independent check. The counts were:
+The ring is now read at every stage (architecture, "TDC"). These whole-chain readings ran at code 64 with `signoff sim benches/chain.toml reading`, on the netlists of commit bce7506 with the solver options that `benches/options.inc` holds now (chgtol 1e-16, KLU, bypass, xtrtol 7):
 
-| Corner and temperature | Z | X | S | S crossing after ramp release |
-|---|---|---|---|---|
-| tt, -40 C | 4 | -217 | 761 | 4.43 us |
-| tt, 27 C | 4 | -91 | 929 | 3.67 us |
-| tt, 125 C | 4 | 189 | 1069 | 2.98 us |
-| ss_cold, 27 C | 4 | -96 | 965 | 4.91 us |
-| ss_cold, -40 C | 4 | -232 | 836 | 6.54 us |
-| ff_hot, 27 C (`make reading CORNER=ff_hot`, commit e810b85) | 4 | -76 | 778 | 2.67 us |
+| Corner and temperature | Z | X | S | N | tau | S crossing after release | Analysis time |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | 4 | -116 | 1160 | 4.35 | 3.03 ns | 3.70 us | 2,136 s |
+| tt, 125 C | 0 | 257 | 1319 | | 2.23 ns | 3.02 us | 2,400 s, a conversion failed (timed_out set) |
+| ff_hot process, 27 C | 4 | -439 | 1377 | 4.21 | 3.20 ns | 2.70 us | 1,859 s |
 
-In that run the ff_hot readings decoded the result pins while they were still switching (design notes). Each tt reading took 65 to 80 min of one core, and the ss_cold reading at -40 C about 95 min, with eight runs side by side.
+The tt reading at 27 C gives 26.2 C with the first circuit's constants, but the two other readings are wrong: at 125 C the Z window held no ring transition and a conversion was flagged, and at ff and 27 C X and S came out about 340 and 530 counts high. A and B in `benches/constants.json` are still the first circuit's (commit 04c1278), because no valid set of typical readings across temperature exists yet for the new ring. Readings with chgtol 1e-15 gave counts whole ring periods off (design notes).
 
 Block figures that the rows depend on:
 
-| Figure | Value | Bench and corner |
+| Figure | Value | Bench, corner and commit |
 |---|---|---|
-| PTAT amplifier offset sigma | 2.39 mV over 30 mismatch samples, against a 0.2 mV budget | amp_offset_tb, tt |
-| a at codes 0, 64, 127 | 9.93, 10.49, 11.15 | frontend_tb, tt |
-| dVBE, I_P | 54.4 mV, 1.99 uA | frontend_tb, tt |
-| R2 bottom switch | 225 ohm to ground, 148 ohm to E | frontend_tb, tt |
-| Offset-injection N = (Tcom + restart phase) / T | 4.29 (tt), 4.24 (ss_cold), 4.39 (ff_hot) | time_tb |
-| Ring period | 3.47 ns (tt), 4.50 (ss_cold), 3.29 (ff_hot), with a fixed 0.25 uA bias | time_tb |
-| Ramp slope, 0.2 to 1.2 V | 0.361 V/us (tt), 0.322 (ss_cold), 0.409 (ff_hot), with a fixed 0.25 uA bias | vtc_tb |
-| Ramp slope near 1.4 V over slope near 0.4 V | 0.985 (tt), 0.978 (ss_cold), 0.984 (ff_hot) | vtc_tb |
-| Lowest comparator top plate after a 1.40 V step | 0.141 V (tt), 0.210 (ss_cold), 0.038 (ff_hot) | vtc_tb |
-| Crossing shift V_s, ramp kick at a trip | 93 mV and 0.011 mV at ff_hot | vtc_tb |
+| PTAT amplifier offset sigma | 2.31 mV over 30 mismatch samples, against a 0.2 mV budget | amp_offset_tb, tt, afa8753 |
+| PTAT amplifier systematic offset at ff_hot | -0.90 mV at 0.6 V, -0.99 mV at 0.42 V of common mode | amp_offset_tb without mismatch, afa8753 |
+| a at codes 0, 64, 127 | 9.93, 10.49, 11.14 | frontend_tb, tt, 471e40a |
+| dVBE, I_P | 54.4 mV, 1.99 uA | frontend_tb, tt, 471e40a |
+| R2 bottom switch | 225 ohm to ground, 87 ohm to E (273 ohm at ss_cold) | frontend_tb, 471e40a |
+| Stage delay tau with a fixed 0.25 uA bias | 2.85 ns (tt), 3.45 (ss_cold), 3.61 (ff_hot) | time_tb, bce7506 |
+| Offset injection N = (Tcom + start delay) / tau | 4.29 (tt), 4.20 (ss_cold), 4.23 (ff_hot) | time_tb, bce7506 |
+| Worst count against window width | 0.77 LSB (tt), 1.30 (ss_cold), 0.84 (ff_hot), against one | time_tb, bce7506 |
+| Ramp slope, 0.2 to 1.2 V, fixed 0.25 uA bias | 0.361 V/us (tt), 0.321 (ss_cold), 0.411 (ff_hot) | vtc_tb, 471e40a |
+| Ramp slope near 1.4 V over slope near 0.4 V | 0.990 (tt), 0.981 (ss_cold), 0.993 (ff_hot), 0.962 at ff, 1.62 V, 125 C | vtc_tb, 471e40a |
+| Lowest comparator top plate after a 1.40 V step | 0.141 V (tt), 0.210 (ss_cold), 0.038 (ff_hot) | vtc_tb, 471e40a |
+
+The block benches were also run at four crossed corners (`make crossed`); the table is in the design notes.
 
 ## Running it
 
@@ -137,6 +135,6 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 ## CI
 
-`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 032ae3f, `make check` took 15 s on 8 cores, against an aim of 30 minutes.
+`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL.
 
-CI holds only the short benches. One transistor reading takes more than 60 CPU-minutes with the charge tolerance that a correct Z count needs (design notes), so the reading, power, supply, first, steps and inaccuracy benches are in `benches/long.toml`, run with `make reading`, `make power` and so on (`CORNER=ss_cold` picks a corner). Their rows stay on the pending list until they run in CI.
+CI holds the loop and startup benches and the planted fault. One transistor reading costs about 36 CPU-minutes at the charge tolerance that the period counter needs (design notes), against a budget of 4, so the reading, power, supply, first, steps and inaccuracy benches are in `benches/chain.toml` and run with `make reading`, `make power` and so on (`CORNER=ss_cold` picks a corner). Their rows stay on the pending list until they run in CI.
