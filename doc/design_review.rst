@@ -60,7 +60,7 @@ coverage exists today. A bench named there that is still on the pending list
        steps with the LSB measured in the same run.
      - Steps bench (reversals, missing codes, ``code0_width_lsb``) at every
        corner. The bench is built but runs outside CI (pending). ``time_tb``
-       prints N (4.20 to 4.29 over corners).
+       prints N (4.19 to 4.27 over corners, commit 73f9eab).
    * - R4
      - About 1 fC of Miller charge from a comparator trip moves the 1.6 pF
        ramp by about 0.3 mV (0.4 LSB) and always delays the second crossing,
@@ -138,8 +138,8 @@ coverage exists today. A bench named there that is still on the pending list
      - high
      - N aimed at 4.25 (code 0 1.5 LSB wide, tolerant to about +-6 %). The
        steps bench prints the measured width of code 0.
-     - ``time_tb`` prints ``n_offset`` (4.20 to 4.29 over corners with the
-       phase-reading TDC); steps bench prints ``code0_width_lsb``. A mismatch
+     - ``time_tb`` prints ``n_offset`` (4.19 to 4.27 over corners with the
+       phase-reading TDC, commit 73f9eab); steps bench prints ``code0_width_lsb``. A mismatch
        run of the steps bench is not built yet (pending).
    * - C2
      - After a search the trim port could return to the host's code, so a

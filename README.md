@@ -72,7 +72,7 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | first_reading_time, first_reading_error | 50 us, 1 C | not measured | first bench, outside CI | |
 | model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built | | |
 
-The ring is now read at every stage (architecture, "TDC"). These whole-chain readings ran at code 64 with `signoff sim benches/chain.toml reading`, on the netlists of commit bce7506 with the solver options that `benches/options.inc` holds now (chgtol 1e-16, KLU, bypass, xtrtol 7):
+The ring is now read at every stage (architecture, "TDC"). These whole-chain readings ran at code 64 with `signoff sim benches/chain.toml reading`, on the netlists of commit bce7506 (the ring before its retuning for corner tracking) with the solver options that `benches/options.inc` holds now (chgtol 1e-16, KLU, bypass, xtrtol 7):
 
 | Corner and temperature | Z | X | S | N | tau | S crossing after release | Analysis time |
 |---|---|---|---|---|---|---|---|
@@ -91,9 +91,9 @@ Block figures that the rows depend on:
 | a at codes 0, 64, 127 | 9.93, 10.49, 11.14 | frontend_tb, tt, 471e40a |
 | dVBE, I_P | 54.4 mV, 1.99 uA | frontend_tb, tt, 471e40a |
 | R2 bottom switch | 225 ohm to ground, 87 ohm to E (273 ohm at ss_cold) | frontend_tb, 471e40a |
-| Stage delay tau with a fixed 0.25 uA bias | 2.85 ns (tt), 3.45 (ss_cold), 3.61 (ff_hot) | time_tb, bce7506 |
-| Offset injection N = (Tcom + start delay) / tau | 4.29 (tt), 4.20 (ss_cold), 4.23 (ff_hot) | time_tb, bce7506 |
-| Worst count against window width | 0.77 LSB (tt), 1.30 (ss_cold), 0.84 (ff_hot), against one | time_tb, bce7506 |
+| Stage delay tau with a fixed 0.25 uA bias | 2.83 ns (tt), 3.54 (ss_cold), 3.18 (ff_hot), 3.07 (ff, 1.98 V, 27 C) | time_tb, 73f9eab |
+| Offset injection N = (Tcom + start delay) / tau | 4.27 (tt), 4.19 (ss_cold), 4.25 (ff_hot) | time_tb, 73f9eab |
+| Worst count against window width | 1.33 LSB (tt, the 300 LSB window), 0.76 (ss_cold), 0.34 (ff_hot), against one | time_tb, 73f9eab |
 | Ramp slope, 0.2 to 1.2 V, fixed 0.25 uA bias | 0.361 V/us (tt), 0.321 (ss_cold), 0.411 (ff_hot) | vtc_tb, 471e40a |
 | Ramp slope near 1.4 V over slope near 0.4 V | 0.990 (tt), 0.981 (ss_cold), 0.993 (ff_hot), 0.962 at ff, 1.62 V, 125 C | vtc_tb, 471e40a |
 | Lowest comparator top plate after a 1.40 V step | 0.141 V (tt), 0.210 (ss_cold), 0.038 (ff_hot) | vtc_tb, 471e40a |

@@ -60,17 +60,21 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Offset injection pulses on falling inputs.** The XORs also give a Tcom-wide pulse when both comparator outputs fall at the start of tracking. The sequencer holds the ring and the time comparator in reset from the read cycle on, so both are in reset before the outputs fall, and it stores the sign when both outputs have risen, before that reset.
 
-**Phase-read ring.** The ring is now read at every stage (architecture, "TDC"), so the LSB is one stage delay. Its five gated starved stages run at tau = 2.85 ns at tt with a fixed 0.25 uA bias, 3.45 ns at ss_cold and 3.61 ns at ff_hot (`time_tb`, commit bce7506). Offset injection gives N = 4.29, 4.20 and 4.23 there. The ring with its taps takes about 0.46 pJ a period at tt, about 0.056 nJ over 120 periods, and the period counter about 0.012 nJ.
+**Phase-read ring.** The ring is now read at every stage (architecture, "TDC"), so the LSB is one stage delay. Its five gated starved stages run at tau = 2.83 ns at tt with a fixed 0.25 uA bias, 3.54 ns at ss_cold, 3.18 ns at ff_hot and 3.07 ns at ff, 1.98 V and 27 C (`time_tb`, commit 73f9eab). Offset injection gives N = 4.27, 4.19, 4.25 and 4.25 there. The ring draws 7.9 uA while running and 0.50 uA idle at tt. On the first cut (commit bce7506) the ring with its taps took about 0.46 pJ a period at tt, about 0.056 nJ over 120 periods, and the period counter about 0.012 nJ.
 
 **Counter flops flipping in simulation.** At chgtol = 1e-15 the kit flops of the period counter changed state within one timestep while their clock was still, and counts came out whole periods off (393 for 303 in `time_tb`). The kit's cell netlists carry no junction areas, so the charge swing of their internal nodes lies under the tolerance. `time_tb` runs at chgtol = 1e-16, about 1.5 times slower.
 
-**Uneven tap spacing.** With starvers of equal width, the nfet copy carried about half the pfet current, so the taps of falling nodes fired 0.6 LSB late, alternate codes were 1.6 and 0.4 LSB wide, and counts at tt were up to 1.2 LSB off. A three times wider nfet starver brings the spacing within +-0.4 LSB at every corner. The same change made the ring slower at the fast process than at typical (tau 3.78 ns at ff and 27 C against 2.85 ns), which the ramp does not follow.
+**Uneven tap spacing.** With starvers of equal width, the nfet copy carried about half the pfet current, so the taps of falling nodes fired 0.6 LSB late, alternate codes were 1.6 and 0.4 LSB wide, and counts at tt were up to 1.2 LSB off. A three times wider nfet starver brought the spacing within +-0.4 LSB at every corner, but made the ring slower at the fast process than at typical (tau 3.78 ns at ff and 27 C against 2.85 ns), which the ramp does not follow.
+
+**Stage delay against the ramp over corners.** Even at a fixed current the ring slows at the high supply and at the fast process (tt at 1.98 V is 1.18 times slower than at 1.8 V, ff at 1.8 V 1.12 times), while the ramp speeds up 1.13 times at ff. An exact 1:6 mirror of equal units made it worse (ff_hot 1.92 times tt), because the six-unit starvers added node charge, and one 1.26 um nfet starver fell to 0.87 of its tt current at ff while narrow units gain current there. Wide short diodes (1/1 um, four units) against narrow short starvers (pfet 0.42/0.25 um twice, nfet 0.42/0.5 um three times) now raise the starver current at ff about as fast as the ring slows: tau at ff and 27 C is 1.085 times tt and at ff_hot 1.12 times (commit 73f9eab). Two short pfet units also store more charge between starver and gate device, which brings the restart from 1.33 to 1.16 tau at tt. The tap gaps stay within 0.69 to 1.30 tau over corners (a ring-only deck).
+
+**Drift of tau over a long window (open).** After the tracking change, the 300 LSB window of `time_tb` at tt reads 1.33 LSB low, against one LSB. In a ring-only deck tau rises about 0.6 % over the first 300 tau while vbn rises about 0.6 mV after the ring starts. 30 x 30 um MIM capacitors on vbp and vbn made tau almost flat there, but would make the ring bias about four times slower to wake, so they are not in yet.
 
 **Keepers fighting reset.** Long-L keepers held n2 low against the reset pfet at ss_cold, and long-L enable devices at the node dumped channel charge at restart. The keepers are now disabled by hold = nor(en, rst), and their enable devices are minimum size beside the node.
 
 **Spread of N.** Taking the late tap of the offset injection through a plain inverter gave N from 3.9 to 4.4 over corners. The late tap now passes through a copy of the tap Schmitt on a rising node, and the first replica stage takes its edge through the gate device, as n1 does at restart. The spread is now 0.13.
 
-**Start delay against the window.** The first transition after the window opens takes 1.5 tau at tt and 1.85 tau at ss_cold, because n1 must climb from ground to the Schmitt's upper threshold. Every count therefore lags the window by up to that much (1.30 LSB at ss_cold in `time_tb`, against the one LSB that the bench asks). N is not affected, because the first replica stage copies the same start, and Z removes the offset from X and S.
+**Start delay against the window.** The first transition after the window opens takes 1.5 tau at tt and 1.85 tau at ss_cold, because n1 must climb from ground to the Schmitt's upper threshold. Every count therefore lagged the window by up to that much (1.30 LSB at ss_cold in `time_tb` on commit bce7506, against the one LSB that the bench asks). With the tracking change below the first p0 edge comes 1.51 tau after the window opens at tt, 1.57 at ss_cold and 1.00 at ff_hot, and the worst count at ss_cold is 0.76 LSB. N is not affected, because the first replica stage copies the same start, and Z removes the offset from X and S.
 
 **Starver model bins.** Starvers with nf > 1 and W/nf = 0.42 um carried about 35 % less current than the same number of separate devices, and W = 0.55 um at L = 6.5 um fails the model bin check at ff. The bias diodes use m instead.
 
