@@ -57,7 +57,7 @@ The trim search, the real-number model, the drawn front end, the OpenROAD flow a
 
 ## Results
 
-The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads; the CI section names its commit. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the schematics of the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
+The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit a553594 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the schematics of the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -78,9 +78,11 @@ The ring is now read at every stage (architecture, "TDC"). These whole-chain rea
 |---|---|---|---|---|---|---|---|
 | tt, 27 C | 4 | -116 | 1160 | 4.35 | 3.03 ns | 3.70 us | 2,136 s |
 | tt, 125 C | 0 | 257 | 1319 | | 2.23 ns | 3.02 us | 2,400 s, a conversion failed (timed_out set) |
-| ff_hot process, 27 C | 4 | -439 | 1377 | 4.21 | 3.20 ns | 2.70 us | 1,859 s |
+| tt, -40 C | 2551 | 2270 | 0 | | 4.41 ns | 4.49 us | 2,566 s, a conversion failed (timed_out set) |
+| ff_hot, 27 C | 4 | -439 | 1377 | 4.21 | 3.20 ns | 2.70 us | 1,859 s |
+| ff_hot, 125 C | 4 | 298 | 863 | 4.30 | 2.44 ns | 2.26 us | 1,738 s |
 
-The tt reading at 27 C gives 26.2 C with the first circuit's constants, but the two other readings are wrong: at 125 C the Z window held no ring transition and a conversion was flagged, and at ff and 27 C X and S came out about 340 and 530 counts high. A and B in `benches/constants.json` are still the first circuit's (commit 04c1278), because no valid set of typical readings across temperature exists yet for the new ring. Readings with chgtol 1e-15 gave counts whole ring periods off (design notes).
+The tt reading at 27 C gives 26.2 C with the first circuit's constants, but the others are wrong. At tt and at both ends of the temperature range a conversion was flagged as failed (at 125 C the Z window held no ring transition), at ff and 27 C X and S came out about 340 and 530 counts high, and at ff_hot and 125 C the reading gives about 185 C. A and B in `benches/constants.json` are still the first circuit's (commit 04c1278), because no valid set of typical readings across temperature exists yet for the new ring. Readings with chgtol 1e-15 gave counts whole ring periods off (design notes).
 
 Block figures that the rows depend on:
 
@@ -135,6 +137,6 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 ## CI
 
-`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL.
+`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit a553594, with an empty HOME, `make check` took 41 s on 8 cores and ended SIGNOFF OPEN, with ptat_phase_margin, bias_startup and ptat_startup met at every corner and the planted fault caught.
 
 CI holds the loop and startup benches and the planted fault. One transistor reading costs about 36 CPU-minutes at the charge tolerance that the period counter needs (design notes), against a budget of 4, so the reading, power, supply, first, steps and inaccuracy benches are in `benches/chain.toml` and run with `make reading`, `make power` and so on (`CORNER=ss_cold` picks a corner). Their rows stay on the pending list until they run in CI.

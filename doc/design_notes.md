@@ -113,7 +113,7 @@ At 1e-15 the counts are wrong: Z = 24 is four stage delays and two whole periods
 
 The reading, supply, first, steps, inaccuracy and power benches therefore stay out of CI (`benches/chain.toml`), and their rows stay on the pending list. The next steps are fewer timepoints in the ring, through a counter whose flops are not near the charge tolerance, and fewer idle devices.
 
-**Phase-read chain at 125 C and at the fast process (open).** With the netlists of commit bce7506 and chgtol 1e-16, a reading at tt and 27 C gave Z 4, X -116 and S 1160 (26.2 C with the first circuit's constants). At tt and 125 C the Z window held no ring transition (Z = 0) and a conversion was flagged as failed, and at ff and 27 C X and S read -439 and 1377, about 340 and 530 counts above what the S crossing time and tau give. `time_tb`, which runs the ring alone with a fixed bias and without bypass or xtrtol, counted within about one LSB at tt, ss_cold and ff_hot. The cause is not found yet. The differences to look at first are the chain's own bias currents, the solver options that the chain adds (bypass, xtrtol), and the start of the ring at 125 C, where the Z window is only about three stage delays wide.
+**Phase-read chain at 125 C and at the fast process (open).** With the netlists of commit bce7506 and chgtol 1e-16, a reading at tt and 27 C gave Z 4, X -116 and S 1160 (26.2 C with the first circuit's constants). At tt and 125 C the Z window held no ring transition (Z = 0) and a conversion was flagged as failed, at tt and -40 C a conversion failed too, at ff and 27 C X and S read -439 and 1377, about 340 and 530 counts above what the S crossing time and tau give, and at ff_hot and 125 C the reading gave about 185 C (X 298, S 863). `time_tb`, which runs the ring alone with a fixed bias and without bypass or xtrtol, counted within about one LSB at tt, ss_cold and ff_hot. The cause is not found yet. The differences to look at first are the chain's own bias currents, the solver options that the chain adds (bypass, xtrtol), and the start of the ring at 125 C, where the Z window is only about three stage delays wide.
 
 **Result pins read mid-edge.** The reading bench stopped the transient as done crossed 0.9 V and decoded the result pins at that instant. Done and the result registers change on the same clock edge, so at ff_hot (1.98 V, decoding threshold 0.99 V) every pin still read low and the reading showed S = 0. The bench now runs to a fixed 48 us, takes the done time from a measurement, and decodes the pins, which hold until en falls, at the end.
 
