@@ -195,5 +195,6 @@ coverage exists today. A bench named there that is still on the pending list
      - N, from the Z window and the mean stage delay, must agree within 0.05
        with a run at 4 x tighter charge and truncation tolerances, at tt,
        ss_cold and ff_hot.
-     - The reading bench prints ``n_offset`` and ``tau_ns``; the comparison
-       in the design notes is made at tt only so far.
+     - The reading bench prints ``n_offset`` and ``tau_ns``. The comparison
+       against a 4 x tighter run is not complete yet (design notes), so the
+       chain benches keep only settings that need none.

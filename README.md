@@ -72,7 +72,7 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | first_reading_time, first_reading_error | 50 us, 1 C | not measured | first bench, outside CI | |
 | model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built | | |
 
-The ring is now read at every stage (architecture, "TDC"). These whole-chain readings ran at code 64 with `signoff sim benches/chain.toml reading`, on the netlists of commit bce7506 (the ring before its retuning for corner tracking) with the solver options that `benches/options.inc` holds now (chgtol 1e-16, KLU, bypass, xtrtol 7):
+The ring is now read at every stage (architecture, "TDC"). These whole-chain readings ran at code 64 with `signoff sim benches/chain.toml reading`, on the netlists of commit bce7506 (the ring before its retuning for corner tracking) with chgtol 1e-16, KLU, device bypass and xtrtol 7 (the last two are no longer in `benches/options.inc`, because their comparison against a tighter run is not complete):
 
 | Corner and temperature | Z | X | S | N | tau | S crossing after release | Analysis time |
 |---|---|---|---|---|---|---|---|
