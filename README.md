@@ -81,9 +81,10 @@ The ring is now read at every stage (architecture, "TDC"). These whole-chain rea
 | tt, -40 C | 2551 | 2270 | 0 | | 4.41 ns | 4.49 us | 2,566 s, a conversion failed (timed_out set) |
 | ss_cold, 27 C | 0 | -146 | 1604 | | 3.32 ns | 4.96 us | 2,546 s, a conversion failed (timed_out set) |
 | ff_hot, 27 C | 4 | -439 | 1377 | 4.21 | 3.20 ns | 2.70 us | 1,859 s |
+| ss_cold, -40 C | 4 | -313 | 1038 | 4.15 | 5.61 ns | 6.15 us | 2,752 s |
 | ff_hot, 125 C | 4 | 298 | 863 | 4.30 | 2.44 ns | 2.26 us | 1,738 s |
 
-The tt reading at 27 C gives 26.2 C with the first circuit's constants, but the others are wrong. At tt at both ends of the temperature range and at ss_cold and 27 C a conversion was flagged as failed (where Z is 0, the Z window held no ring transition), at ff and 27 C X and S came out about 340 and 530 counts high, and at ff_hot and 125 C the reading gives about 185 C. A and B in `benches/constants.json` are still the first circuit's (commit 04c1278), because no valid set of typical readings across temperature exists yet for the new ring. Readings with chgtol 1e-15 gave counts whole ring periods off (design notes).
+The tt reading at 27 C gives 26.2 C with the first circuit's constants, but the others are wrong. At tt at both ends of the temperature range and at ss_cold and 27 C a conversion was flagged as failed (where Z is 0, the Z window held no ring transition), at ff and 27 C X and S came out about 340 and 530 counts high, and at ff_hot and 125 C the reading gives about 185 C. The ss_cold reading at -40 C converts and gives -45.8 C with those constants. A and B in `benches/constants.json` are still the first circuit's (commit 04c1278), because no valid set of typical readings across temperature exists yet for the new ring. Readings with chgtol 1e-15 gave counts whole ring periods off (design notes).
 
 Block figures that the rows depend on:
 
