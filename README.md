@@ -64,7 +64,7 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | ptat_phase_margin | at least 45 deg | 61.2 deg (tt), 61.6 (ss_cold), 62.6 (ff_hot) | CI | schematic |
 | bias_startup | at most 10 us | 0.66 us (tt), 0.76 (ss_cold), 0.61 (ff_hot) | CI | schematic |
 | ptat_startup | at most 10 us | 3.01 us (tt), 4.28 (ss_cold), 2.08 (ff_hot) | CI | schematic |
-| reading_typical, reading_corners, resolution | within 2 C, within 10 C, at most 0.5 C a code | not judged: the phase-read chain converts at tt and 27 C, but failed at tt and 125 C and read far off at ff and 27 C (below) | reading bench, outside CI | schematic |
+| reading_typical, reading_corners, resolution | within 2 C, within 10 C, at most 0.5 C a code | not judged: the phase-read chain converts at tt and 27 C and at ss_cold and -40 C, and fails or reads far off elsewhere (below) | reading bench, outside CI | schematic |
 | energy, standby | at most 2 nJ, 50 nA | not measured | power bench, outside CI | |
 | inaccuracy, inaccuracy_mismatch | within 3 C | not measured | inaccuracy bench, outside CI | |
 | reversals, missing_codes | 0 | not measured | steps bench, outside CI | |
