@@ -109,7 +109,7 @@ On the phase-read ring (netlists of commit bce7506, tt, 27 C, KLU, device bypass
 | 1e-15 | 24 | -136 | 1335 | 4.367 | 3.04 ns | 40,735 | 208,219 | 1,513 s |
 | 1e-16 | 4 | -116 | 1160 | 4.353 | 3.03 ns | 78,369 | 288,388 | 2,136 s |
 
-At 1e-15 the counts are wrong: Z = 24 is four stage delays and two whole periods, because the period counter's kit flops changed state between clock edges (the same fault that `time_tb` showed). The same setting gave Z = 34 and X = -935 at ff_hot and 27 C. The chain benches therefore run at 1e-16. Device bypass and xtrtol = 7 are not kept in `benches/options.inc`. Their comparison against a 4 x tighter run is not complete, and on the retuned ring (commit 73f9eab) a reading with them at chgtol 1e-16 gave Z = 34 at tt and 27 C and Z = 24 at ff_hot and 27 C, again whole periods off, Z = 0 at tt and -40 C, and a failed conversion at tt and 125 C, while `time_tb` without them counted within about one LSB, so the chain benches run with the truncation tolerance that XSPICE forces (trtol = 1). The 50 ns print step and the 5 ns clk edges of the benches have no comparison yet either. While the ring runs, a reading costs about 2,000 timepoints a microsecond at 1e-15, about 54 a ring period, and 3.7 to 5.1 Newton iterations a timepoint at about 7.4 ms each, for 5,669 circuit equations. Of the 975 MOSFETs of the chain, 344 are in the kit cells of the period counter and its gates and 196 in the offset injection. On an earlier, uncommitted state of the ring, a looser reltol (2e-3) took 28 % fewer timepoints over the first 22 us of a reading, and a sine clk 16 % fewer. Neither is kept, because neither has its comparison against a tighter run.
+At 1e-15 the counts are wrong: Z = 24 is four stage delays and two whole periods, because the period counter's kit flops changed state between clock edges (the same fault that `time_tb` showed). The same setting gave Z = 34 and X = -935 at ff_hot and 27 C. The chain benches therefore run at 1e-16. Device bypass and xtrtol = 7 are not kept in `benches/options.inc`. Against a run at 4 x tighter tolerances on the same netlists at tt and 27 C (chgtol 2.5e-17, trtol and xtrtol 1.75, no bypass: Z 4, X -113, S 1150, N 4.261, tau 3.018 ns, 220,398 timepoints, 5,991 s), the run with them (Z 4, X -116, S 1160, N 4.353) differs by 3 and 10 counts and by 0.09 in N, beyond the 1 LSB and 0.05 allowed. On the retuned ring (commit 73f9eab) a reading with them at chgtol 1e-16 gave Z = 34 at tt and 27 C and Z = 24 at ff_hot and 27 C, again whole periods off, Z = 0 at tt and -40 C, and a failed conversion at tt and 125 C, while `time_tb` without them counted within about one LSB, so the chain benches run with the truncation tolerance that XSPICE forces (trtol = 1). The 50 ns print step and the 5 ns clk edges of the benches have no comparison yet either. While the ring runs, a reading costs about 2,000 timepoints a microsecond at 1e-15, about 54 a ring period, and 3.7 to 5.1 Newton iterations a timepoint at about 7.4 ms each, for 5,669 circuit equations. Of the 975 MOSFETs of the chain, 344 are in the kit cells of the period counter and its gates and 196 in the offset injection. On an earlier, uncommitted state of the ring, a looser reltol (2e-3) took 28 % fewer timepoints over the first 22 us of a reading, and a sine clk 16 % fewer. Neither is kept, because neither has its comparison against a tighter run.
 
 The reading, supply, first, steps, inaccuracy and power benches therefore stay out of CI (`benches/chain.toml`), and their rows stay on the pending list. The next steps are fewer timepoints in the ring, through a counter whose flops are not near the charge tolerance, and fewer idle devices.
 
