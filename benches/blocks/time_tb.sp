@@ -1,6 +1,6 @@
 Time path block testbench
 
-* Use gear and a charge tolerance of 1e-16 C. At the chain's 1e-15 C the counter's kit
+* Use gear and a charge tolerance of 1e-16 C. At 1e-15 C the counter's kit
 * flops, whose netlists carry no junction areas, flip state within one timestep while
 * their clock is still, because their node charge lies under the tolerance.
 .option method=gear chgtol=1e-16

@@ -22,11 +22,11 @@ Each entry is a design failure met on the way, with its cause and the fix. The f
 - The L = 4 sinks put about 190 um2 of gate on nbias, which 0.25 uA took about 1.2 us to charge at ss_cold. At W = 16 um and L = 2 they carry about 6.5 ib and act about 0.3 us after enable.
 - The L = 8 input pair pushed channel charge onto d1 as the sense nodes rose, holding it above vdd for about 2 us with the mirror off, and its gate charge cost 16 deg at the crossover. L = 2 removes both. The pair's own share of the offset rises from about 0.19 to about 0.38 mV by area.
 
-With the mirror into the pg diode at L = 2 and the compensation capacitor cut from 30 x 30 to 22 x 22 um, the loop settles in 3.01 us at tt, 4.28 us at ss_cold and 2.08 us at ff_hot, with 61.2, 61.6 and 62.6 deg of phase margin (`startup` and `loop`, each at its corner). Without the latch, the loop bench's operating point at ss_cold settled with the kick half on and o1 clamped. With the kick held low in pd, the latch and the kick rose together at enable, so the kick is now held high through pd. The kick switches sit below the sinks, because above them the sink drains charged through the switches in pd and added 1.5 nA to standby.
+With the mirror into the pg diode at L = 2 and the compensation capacitor cut from 30 x 30 to 22 x 22 um, the loop settles in 3.01 us at tt, 4.28 us at ss_cold and 2.08 us at ff_hot, with 61.2, 61.6 and 62.6 deg of phase margin (`startup` and `loop`, each at its corner, commit afa8753). Without the latch, the loop bench's operating point at ss_cold settled with the kick half on and o1 clamped. With the kick held low in pd, the latch and the kick rose together at enable, so the kick is now held high through pd. The kick switches sit below the sinks, because above them the sink drains charged through the switches in pd and added 1.5 nA to standby.
 
 **Amplifier offset against loop stability.** The first amplifier has an offset sigma of 2.39 mV over 30 mismatch samples at tt (`amp_offset_tb`), against 0.2 mV. The input pair is not the problem (1600 um2 a side gives about 0.12 mV); the lvt load mirror is, because the kit's lvt PMOS has the largest threshold mismatch and the load must be lvt for headroom at 1.62 V and -40 C. Three larger-load designs were tried. A W = 2 um, L = 20 um mirror gave 0.565 mV but put the mirror pole near the 140 kHz crossover (28 deg, 26.5 us start-up). Doubling the tail current and the compensation capacitor gave 0.428 mV and 50 deg but a 12.4 us start-up. A smaller capacitor moved the crossover back onto the mirror pole (29.6 deg, 19 us). The amplifier keeps its first-cut load mirror. A folded first stage that keeps the large matched devices on static bias nodes is the next design to try. Note that the load's share of the offset is PTAT and behaves as a gain error that the 27 C trim removes, so the pair's share is what the budget must hold.
 
-**Systematic offset at ff_hot.** The first amplifier showed -3.2 mV of offset at ff_hot (`amp_offset_tb` without mismatch), first put down to its 28 dB of loop gain. The cause was leakage into o1 from the minimum-length switch between the start-up clamp and o1: removing the switch alone gave -0.6 mV. Stronger or lvt switches leaked -5.5 to -6.7 mV. The clamp diode's source is now switched from vdd, which gives the switch the whole supply as VSG, with L = 1. The offset at ff_hot is now -0.90 mV at 0.6 V and -0.99 mV at 0.42 V of common mode, and the sigma over 30 mismatch samples at tt is 2.31 mV (`amp_offset_tb`), against 2.39 mV before.
+**Systematic offset at ff_hot.** The first amplifier showed -3.2 mV of offset at ff_hot (`amp_offset_tb` without mismatch), first put down to its 28 dB of loop gain. The cause was leakage into o1 from the minimum-length switch between the start-up clamp and o1: removing the switch alone gave -0.6 mV. Stronger or lvt switches leaked -5.5 to -6.7 mV. The clamp diode's source is now switched from vdd, which gives the switch the whole supply as VSG, with L = 1. The offset at ff_hot is now -0.90 mV at 0.6 V and -0.99 mV at 0.42 V of common mode, and the sigma over 30 mismatch samples at tt is 2.31 mV (`amp_offset_tb`), against 2.39 mV before (commit afa8753).
 
 **R2 switch to E at 1.62 V and -40 C.** At ss with 1.62 V and -40 C, the S-mode switch between R2 and E measured 38 kohm against 400 ohm (`frontend_tb` at ss_cold, and at the crossed corner ss_rc_low), and a in S read 12.8 instead of 10.4 at code 64. E sits at 0.84 V there, which leaves both devices of the regular pair nearly off. The PMOS is now a low-Vt device of W = 160 um and L = 0.35 um with its body on vdd, which measures 273 ohm at ss_cold and 87 ohm at tt. Its larger drain raised the early standby figure of `startup` by about 2 nA, which is its settling transient: with enable moved to 8 us, the settled current was 2.49 against 2.35 nA at tt.
 
@@ -62,17 +62,17 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Phase-read ring.** The ring is now read at every stage (architecture, "TDC"), so the LSB is one stage delay. Its five gated starved stages run at tau = 2.83 ns at tt with a fixed 0.25 uA bias, 3.54 ns at ss_cold, 3.18 ns at ff_hot and 3.07 ns at ff, 1.98 V and 27 C (`time_tb`, commit 73f9eab). Offset injection gives N = 4.27, 4.19, 4.25 and 4.25 there. The ring draws 7.9 uA while running and 0.50 uA idle at tt. On the first cut (commit bce7506) the ring with its taps took about 0.46 pJ a period at tt, about 0.056 nJ over 120 periods, and the period counter about 0.012 nJ.
 
-**Counter flops flipping in simulation.** At chgtol = 1e-15 the kit flops of the period counter changed state within one timestep while their clock was still, and counts came out whole periods off (393 for 303 in `time_tb`). The kit's cell netlists carry no junction areas, so the charge swing of their internal nodes lies under the tolerance. `time_tb` runs at chgtol = 1e-16, about 1.5 times slower.
+**Counter flops flipping in simulation.** At chgtol = 1e-15 the kit flops of the period counter changed state within one timestep while their clock was still, and counts came out whole periods off (393 for 303 in `time_tb` on the netlists of commit bce7506). The kit's cell netlists carry no junction areas, so the charge swing of their internal nodes lies under the tolerance. `time_tb` runs at chgtol = 1e-16, about 1.5 times slower.
 
 **Uneven tap spacing.** With starvers of equal width, the nfet copy carried about half the pfet current, so the taps of falling nodes fired 0.6 LSB late, alternate codes were 1.6 and 0.4 LSB wide, and counts at tt were up to 1.2 LSB off. A three times wider nfet starver brought the spacing within +-0.4 LSB at every corner, but made the ring slower at the fast process than at typical (tau 3.78 ns at ff and 27 C against 2.85 ns), which the ramp does not follow.
 
 **Stage delay against the ramp over corners.** Even at a fixed current the ring slows at the high supply and at the fast process (tt at 1.98 V is 1.18 times slower than at 1.8 V, ff at 1.8 V 1.12 times), while the ramp speeds up 1.13 times at ff. An exact 1:6 mirror of equal units made it worse (ff_hot 1.92 times tt), because the six-unit starvers added node charge, and one 1.26 um nfet starver fell to 0.87 of its tt current at ff while narrow units gain current there. Wide short diodes (1/1 um, four units) against narrow short starvers (pfet 0.42/0.25 um twice, nfet 0.42/0.5 um three times) now raise the starver current at ff about as fast as the ring slows: tau at ff and 27 C is 1.085 times tt and at ff_hot 1.12 times (commit 73f9eab). Two short pfet units also store more charge between starver and gate device, which brings the restart from 1.33 to 1.16 tau at tt. The tap gaps stay within 0.69 to 1.30 tau over corners (a ring-only deck).
 
-**Drift of tau over a long window (open).** After the tracking change, the 300 LSB window of `time_tb` at tt reads 1.33 LSB low, against one LSB. In a ring-only deck tau rises about 0.6 % over the first 300 tau while vbn rises about 0.6 mV after the ring starts. 30 x 30 um MIM capacitors on vbp and vbn made tau almost flat there, but would make the ring bias about four times slower to wake, so they are not in yet.
+**Drift of tau over a long window (open).** After the tracking change, the 300 LSB window of `time_tb` at tt reads 1.33 LSB low, against one LSB. In a ring-only deck on commit 73f9eab tau rises about 0.6 % over the first 300 tau while vbn rises about 0.6 mV after the ring starts. 30 x 30 um MIM capacitors on vbp and vbn made tau almost flat there, but would make the ring bias about four times slower to wake, so they are not in yet.
 
 **Keepers fighting reset.** Long-L keepers held n2 low against the reset pfet at ss_cold, and long-L enable devices at the node dumped channel charge at restart. The keepers are now disabled by hold = nor(en, rst), and their enable devices are minimum size beside the node.
 
-**Spread of N.** Taking the late tap of the offset injection through a plain inverter gave N from 3.9 to 4.4 over corners. The late tap now passes through a copy of the tap Schmitt on a rising node, and the first replica stage takes its edge through the gate device, as n1 does at restart. The spread is now 0.13.
+**Spread of N.** Taking the late tap of the offset injection through a plain inverter gave N from 3.9 to 4.4 over corners. The late tap now passes through a copy of the tap Schmitt on a rising node, and the first replica stage takes its edge through the gate device, as n1 does at restart. The spread was 0.13 in `time_tb` on commit bce7506.
 
 **Start delay against the window.** The first transition after the window opens takes 1.5 tau at tt and 1.85 tau at ss_cold, because n1 must climb from ground to the Schmitt's upper threshold. Every count therefore lagged the window by up to that much (1.30 LSB at ss_cold in `time_tb` on commit bce7506, against the one LSB that the bench asks). With the tracking change below the first p0 edge comes 1.51 tau after the window opens at tt, 1.57 at ss_cold and 1.00 at ff_hot, and the worst count at ss_cold is 0.76 LSB. N is not affected, because the first replica stage copies the same start, and Z removes the offset from X and S.
 
