@@ -1,9 +1,8 @@
 Time path block testbench
 
-* Use gear and a charge tolerance of 1e-16 C. At 1e-15 C the counter's kit
-* flops, whose netlists carry no junction areas, flip state within one timestep while
-* their clock is still, because their node charge lies under the tolerance.
-.option method=gear chgtol=1e-16
+* Use gear and a charge tolerance of 1e-15 C. At the default 1e-14 C the period
+* counter's flops flip state between clock edges and counts come out whole periods off.
+.option method=gear chgtol=1e-15
 .include $ROOT/spice/ring_readout.sp
 
 * split block and bench supplies

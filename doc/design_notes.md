@@ -36,9 +36,9 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Ramp sag at 1.62 V and 125 C.** At ff with 1.62 V and 125 C, the ramp's top slope ratio was 0.894 against 0.984 at ff_hot (`vtc_tb`). Near the top, the wide upper device of each self-cascoded unit (W = 80 um, L = 2 um) left saturation, and its channel charge coupled the ramp onto ib and cut every unit's current. The upper devices are now W = 10 um and L = 0.5 um, which gives 0.962 there and 0.990 at tt. C_R grew from 24.2 to 24.6 um a side to keep 0.361 V/us at tt, because the smaller drains took about 3 % of capacitance off the ramp node.
 
-**Ramp headroom at 125 C (open).** The remaining sag at 1.62 V and 125 C comes from headroom: the top crossing leaves 0.15 to 0.19 V, about 5 Ut, for the source. Of twelve sizings of the self-cascoded pair, none held the ratio above 0.965 there without losing linearity at tt and ss_cold. No locked corner runs the fast process at 1.62 V and 125 C, so the effect on a reading there is not measured. Closing it needs a lower ramp top or another kind of source.
+**Ramp headroom at 125 C.** The self-cascoded source left the ramp's top slope ratio at 0.962 at ff, 1.62 V and 125 C (`make crossed`, commit 471e40a), because its lower devices took 0.21 to 0.26 V and the upper ones left saturation near 1.3 V. A wide-swing cascode biased through a resistor held the DC current, but read 0.911 to 0.966 in a transient, because the cascode's gate charge reached ib through the resistor. The source is now a gain-boosted cascode: a small NMOS amplifier holds the output units' drain at the reference unit's drain, 0.12 V below vdd, by driving the output cascode, and its tail shares the ib sink, so it adds no current. The first sizing had about 20 dB of gain, because its lvt loads sat within 0.2 V of vdd at ff and 125 C, and 40 deg of phase margin at ss_cold. A narrow regular-Vt pair, lvt loads at W/L = 0.5, two fingers on the units and 10 fF on the amplifier output give 65 to 73 deg. With the reference and tail devices gated from the reference drain, ib stays at 0.57 V or more. The ratio is now 0.987 at ff_hot_low and 0.996 or better at the other six corners, at 0.360 V/us at tt (`vtc_tb`). The current is 1 % down at 1.49 V, about 0.065 V above the highest crossing rather than the 0.1 V that the plan asks, because no weak-inversion source saturates within 0.09 V at 125 C. Two costs come with it: standby at ff_hot rises from 21 to 47 nA from lvt leakage (0.05 nA at tt), and the wake to 0.1 % takes 4.4 us at ss_cold against 3.5 us.
 
-**Top-trip kick read across the ramp's bend.** `vtc_tb` read 0.23 to 0.85 mV of kick at the top trip at ss_cold, ss_rc_low and ff_hot_low, because its fit lines pick up the bend of the ramp near the top. Two runs whose tracked inputs were 40 mV apart differed by at most 0.05 mV around the trips, so the real kick is small but near the 0.05 LSB budget at the slow corners. The bench still needs a kick measurement that does not depend on the ramp's curvature.
+**Top-trip kick read across the ramp's bend.** The old `vtc_tb` fitted lines to the ramp around each trip and read 0.23 to 0.85 mV at the top trip at the slow corners, because the fit picked up the bend near the top. The bench now runs a second, identical ramp with its own comparators, whose trip lies outside the window, and takes the kick from the step of the difference of the two ramps, divided by the slope. Shifting the inputs by 40 mV moves the figure by 0.0002 mV or less. The kicks are -0.024 to -0.058 mV (0.04 LSB at tt). At ss_rc_low and ff_hot_low the ramp reaches its ceiling within the top trip's window, so the bench prints that figure as failed there.
 
 **Ramp sag from DIBL.** A single pfet_01v8_lvt in weak inversion (W = 20 um, L = 8 um) lost 3.5 % of its current over the ramp (slope ratio 0.965), and a longer L did not help. The regular pfet stayed near 1.0 V of VSG whatever its size, so it never reached weak inversion. A self-cascoded lvt pair (a wide, short upper device) brought the ratio to 0.987 with the same headroom (`vtc_tb`, tt).
 
@@ -62,7 +62,7 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Phase-read ring.** The ring is now read at every stage (architecture, "TDC"), so the LSB is one stage delay. Its five gated starved stages run at tau = 2.83 ns at tt with a fixed 0.25 uA bias, 3.54 ns at ss_cold, 3.18 ns at ff_hot and 3.07 ns at ff, 1.98 V and 27 C (`time_tb`, commit 73f9eab). Offset injection gives N = 4.27, 4.19, 4.25 and 4.25 there. The ring draws 7.9 uA while running and 0.50 uA idle at tt. On the first cut (commit bce7506) the ring with its taps took about 0.46 pJ a period at tt, about 0.056 nJ over 120 periods, and the period counter about 0.012 nJ.
 
-**Counter flops flipping in simulation.** At chgtol = 1e-15 the kit flops of the period counter changed state within one timestep while their clock was still, and counts came out whole periods off (393 for 303 in `time_tb` on the netlists of commit bce7506). The kit's cell netlists carry no junction areas, so the charge swing of their internal nodes lies under the tolerance. `time_tb` runs at chgtol = 1e-16, about 1.5 times slower.
+**Counter flops flipping in simulation.** At chgtol = 1e-15 the kit flops of the period counter changed state within one timestep while their clock was still, and counts came out whole periods off (393 for 303 in `time_tb` on the netlists of commit bce7506). The kit's cell netlists carry no junction areas, so the charge swing of their internal nodes lies under the tolerance. The period counter and its gates now use the kit cells as Magic extracts them from the kit's own layouts, with junction areas and wiring capacitance (`scripts/extract_kit_cells.py`, run by `make`). With them `time_tb` at tt counts correctly at chgtol = 1e-15 (count_long 303, N 4.257, 19,010 timepoints) against a run at 4 x tighter tolerances (chgtol 2.5e-16, trtol 1.75: count_long 302, N 4.255, 46,727 timepoints), and wrongly at the default 1e-14 (count_long 602), so `time_tb` runs at 1e-15. In the whole chain the same flops still flip at 1e-15 when the truncation tolerance is loosened (below).
 
 **Uneven tap spacing.** With starvers of equal width, the nfet copy carried about half the pfet current, so the taps of falling nodes fired 0.6 LSB late, alternate codes were 1.6 and 0.4 LSB wide, and counts at tt were up to 1.2 LSB off. A three times wider nfet starver brought the spacing within +-0.4 LSB at every corner, but made the ring slower at the fast process than at typical (tau 3.78 ns at ff and 27 C against 2.85 ns), which the ramp does not follow.
 
