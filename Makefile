@@ -6,7 +6,7 @@ CELLS := bias ptat_amp frontend vtc_ramp vtc_comp tcomp ctoi gro
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist kit logic gates check test signoff reading-27 reading power supply first steps inaccuracy crossed clean
+.PHONY: all netlist kit logic gates check test signoff reading-27 reading reading_tight power supply first steps inaccuracy crossed clean
 
 all: netlist kit logic gates
 
@@ -71,11 +71,14 @@ signoff: all
 
 # one transistor reading at 27 C, typical corner
 reading-27: all
-	signoff sim benches/chain.toml reading --corner tt --at temp=27
+	signoff sim signoff/begonia.toml reading --corner tt --at temp=27
 
 # one chain bench at one corner while designing: make power CORNER=ss_cold
 CORNER ?= tt
-CHAIN := reading power supply first steps inaccuracy
+CHAIN := reading_tight power supply first steps inaccuracy
+
+reading: all
+	signoff sim signoff/begonia.toml reading --corner $(CORNER)
 
 $(CHAIN): all
 	signoff sim benches/chain.toml $@ --corner $(CORNER)

@@ -41,4 +41,25 @@ xt2 p2 show vss vss vdd vdd t2 ext_and2_1
 xt3 p3 show vss vss vdd vdd t3 ext_and2_1
 xt4 p4 show vss vss vdd vdd t4 ext_and2_1
 
+* estimated wiring of the counter beside the ring
+* Without them the first p0 rise after the ring had been held flipped a flop
+* in the chain benches at chgtol 1e-15 and trtol 7 (design notes).
+cwp0 p0 vss 3f
+cwq0 q0 vss 2f
+cwq0b q0_b vss 3f
+cwq1 q1 vss 2f
+cwq1b q1_b vss 3f
+cwq2 q2 vss 2f
+cwq2b q2_b vss 3f
+cwq3 q3 vss 2f
+cwq3b q3_b vss 3f
+cwq4 q4 vss 2f
+cwq4b q4_b vss 3f
+cwq5 q5 vss 2f
+cwq5b q5_b vss 3f
+cwq6 q6 vss 2f
+cwq6b q6_b vss 3f
+cwq7 q7 vss 2f
+cwq7b q7_b vss 3f
+
 .ends ring_readout
