@@ -15,8 +15,9 @@ save v(vdd) v(done) v(timed_out) v(xmacro.xana.xtime.tinp) v(xmacro.xana.ramp_rs
 echo "reading: one reading from enable"
 
 * run to done, then one clk cycle more so that the result pins have settled
+* Start from rest (uic), because every source is at 0 V at t = 0.
 stop when v(done) > 0.8
-tran 50n 60u
+tran 50n 60u uic
 let n = length(time) - 1
 let t_stop = time[n] + 250n
 delete all

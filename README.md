@@ -34,7 +34,7 @@ The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `
 | tcomp | xschem/tcomp.sch | Time comparator that stores which comparator fired first |
 | ctoi | xschem/ctoi.sch | Constant time-offset injection from replicas of the ring's stages |
 | gro | xschem/gro.sch | Five-stage current-starved ring, gated by the window, with keepers that hold its phase and a Schmitt tap on every node |
-| ring_readout | spice/ring_readout.sp | Eight-bit ripple counter of p0 rises and the gates that show it and the taps only after the window, in kit cells |
+| ring_readout | spice/ring_readout.sp | Eight-bit ripple counter of p0 rises and the gates that show it and the taps only after the window, in kit cells extracted from the kit's layouts |
 | sensor_analog, time_path, control_buffers | spice/ | Hand-written levels above the leaves |
 | logic | rtl/ | Sequencer and the phase decoder, in SystemVerilog |
 
@@ -100,6 +100,7 @@ Block figures that the rows depend on:
 | Worst count against window width | 1.33 LSB (tt, the 300 LSB window), 0.76 (ss_cold), 0.34 (ff_hot), against one | time_tb, 73f9eab |
 | Ramp slope, 0.2 to 1.2 V, fixed 0.25 uA bias | 0.361 V/us (tt), 0.321 (ss_cold), 0.411 (ff_hot) | vtc_tb, 471e40a |
 | Ramp slope near 1.4 V over slope near 0.4 V | 0.990 (tt), 0.981 (ss_cold), 0.993 (ff_hot), 0.962 at ff, 1.62 V, 125 C | vtc_tb, 471e40a |
+| Ramp step at a comparator trip, twin-ramp bench | -0.044 mV (tt), -0.045 (ss_cold), against 0.05 LSB (0.051 mV at tt) | vtc_tb on the schematics of 661f361 |
 | Lowest comparator top plate after a 1.40 V step | 0.141 V (tt), 0.210 (ss_cold), 0.038 (ff_hot) | vtc_tb, 471e40a |
 
 The block benches were also run at four crossed corners (`make crossed`); the table is in the design notes.
