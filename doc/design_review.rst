@@ -122,9 +122,10 @@ coverage exists today. A bench named there that is still on the pending list
      - Runs recounted per row, mismatch samples at the typical corner only,
        planted faults aimed at the short benches.
      - CI wall time, recorded in the README. Still open: a transistor
-       reading takes about 36 CPU-minutes with the phase-reading TDC, not
-       4 (design notes, D3), so CI holds the loop and startup benches, and
-       the chain benches are make targets in ``benches/chain.toml``.
+       reading takes about 70 CPU-minutes at the only solver setting that has
+       counted correctly in the chain, not 4 (design notes, D3), so CI holds
+       the loop and startup benches, and the chain benches are make targets
+       in ``benches/chain.toml``.
    * - R11
      - Checked and sound: the extra VT ln(1 + I_D/I_V) in S scales mu by a
        constant, and the X and S pairs are centred within 11 to 19 mV.
@@ -184,8 +185,11 @@ coverage exists today. A bench named there that is still on the pending list
        after done with cheap real clk edges. Reading budget 4 CPU-minutes,
        CI 60 minutes on 8 cores.
      - ``rusage all`` in the reading bench's log; CI wall time in the
-       README. Still open: a reading costs about 36 CPU-minutes, because the
-       period counter's kit flops need chgtol = 1e-16 (design notes).
+       README. Still open: a reading costs 173,857 timepoints and about 70
+       CPU-minutes at tt. The ring costs about 800 timepoints a period,
+       because each stage transition fires three fast events, and at the
+       cheaper chgtol 1e-15 with trtol 7 the period counter's flops lose
+       counts (design notes, three recorded attempts).
    * - D4
      - Counts cannot validate a solver setting: Z = floor(N), and X and S
        move by at most one count for any error of N in [-0.25, 0.75), so a
@@ -195,6 +199,8 @@ coverage exists today. A bench named there that is still on the pending list
      - N, from the Z window and the mean stage delay, must agree within 0.05
        with a run at 4 x tighter charge and truncation tolerances, at tt,
        ss_cold and ff_hot.
-     - The reading bench prints ``n_offset`` and ``tau_ns``. The comparison
-       against a 4 x tighter run is not complete yet (design notes), so the
-       chain benches keep only settings that need none.
+     - The reading bench prints ``n_offset`` and ``tau_ns``. At tt and 27 C
+       the kept setting (chgtol 1e-16, trtol 1) and a run at chgtol 2.5e-16
+       and trtol 1.75 agree (X -118 and -118, S 1202 and 1201, N 4.244 and
+       4.236); the comparison at ss_cold and ff_hot, and one at 4 x tighter
+       than the kept setting, are not made yet (design notes).

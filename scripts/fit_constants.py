@@ -11,14 +11,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import readout  # noqa: E402
 
 TEMPS = (-40, 27, 125)
-READING_CONFIG = "signoff/begonia.toml"
+READING_CONFIG = "benches/chain.toml"
 BLOCK_CONFIG = "signoff/begonia.toml"
 OUTPUT = ROOT / "benches" / "constants.json"
 
 
 def bench_log(config, bench, folder):
     """Log of one run that signoff sim made of a bench."""
-    name = "begonia"
+    name = "begonia-chain" if config == READING_CONFIG else "begonia"
     return ROOT / "build/signoff" / f"{name}.sim.{bench}" / "spec" / bench / folder / "run.log"
 
 

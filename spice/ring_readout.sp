@@ -42,8 +42,6 @@ xt3 p3 show vss vss vdd vdd t3 ext_and2_1
 xt4 p4 show vss vss vdd vdd t4 ext_and2_1
 
 * estimated wiring of the counter beside the ring
-* Without them the first p0 rise after the ring had been held flipped a flop
-* in the chain benches at chgtol 1e-15 and trtol 7 (design notes).
 cwp0 p0 vss 3f
 cwq0 q0 vss 2f
 cwq0b q0_b vss 3f

@@ -95,9 +95,9 @@ Block figures that the rows depend on:
 | a at codes 0, 64, 127 | 9.93, 10.49, 11.14 | frontend_tb, tt, 471e40a |
 | dVBE, I_P | 54.4 mV, 1.99 uA | frontend_tb, tt, 471e40a |
 | R2 bottom switch | 225 ohm to ground, 87 ohm to E (273 ohm at ss_cold) | frontend_tb, 471e40a |
-| Stage delay tau with a fixed 0.25 uA bias | 2.83 ns (tt), 3.54 (ss_cold), 3.18 (ff_hot), 3.07 (ff, 1.98 V, 27 C) | time_tb, 73f9eab |
-| Offset injection N = (Tcom + start delay) / tau | 4.27 (tt), 4.19 (ss_cold), 4.25 (ff_hot) | time_tb, 73f9eab |
-| Worst count against window width | 1.33 LSB (tt, the 300 LSB window), 0.76 (ss_cold), 0.34 (ff_hot), against one | time_tb, 73f9eab |
+| Stage delay tau with a fixed 0.25 uA bias | 2.84 ns (tt), 3.54 (ss_cold), 3.19 (ff_hot); 3.07 at ff, 1.98 V, 27 C on 73f9eab | time_tb, commit after 0fa3e26 that adds the charge-return device |
+| Offset injection N = (Tcom + start delay) / tau | 4.25 (tt), 4.16 (ss_cold), 4.25 (ff_hot) | time_tb, same commit |
+| Worst count against window width | 0.87 LSB (tt), 0.77 (ss_cold), 0.93 (ff_hot), against one | time_tb, same commit |
 | Ramp slope, 0.2 to 1.2 V, fixed 0.25 uA bias | 0.361 V/us (tt), 0.321 (ss_cold), 0.411 (ff_hot) | vtc_tb, 471e40a |
 | Ramp slope near 1.4 V over slope near 0.4 V | 0.990 (tt), 0.981 (ss_cold), 0.993 (ff_hot), 0.962 at ff, 1.62 V, 125 C | vtc_tb, 471e40a |
 | Ramp step at a comparator trip, twin-ramp bench | -0.044 mV (tt), -0.045 (ss_cold), against 0.05 LSB (0.051 mV at tt) | vtc_tb on the schematics of 661f361 |
@@ -107,7 +107,7 @@ The block benches were also run at four crossed corners (`make crossed`); the ta
 
 ## Running it
 
-You need the tools that CI installs or finds (`.ci/run`): ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+You need the tools that CI installs or finds (`.ci/run`): ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature:
 
@@ -121,7 +121,7 @@ Run the project's tests and every sign-off configuration, as CI does:
 make check
 ```
 
-`make` alone builds the netlists of the leaf schematics, the logic for d_cosim and the logic mapped to sky130_fd_sc_hd for the power bench, all under `build/`. `python3 scripts/fit_constants.py` reruns the typical readings and writes `benches/constants.json`.
+`make` alone builds the netlists of the leaf schematics, the period counter's kit cells extracted from the kit's layouts by Magic, the logic for d_cosim and the logic mapped to sky130_fd_sc_hd for the power bench, all under `build/`. `python3 scripts/fit_constants.py` reruns the typical readings and writes `benches/constants.json`.
 
 ## Benches
 
@@ -142,4 +142,4 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 `.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit a553594, with an empty HOME, `make check` took 41 s on 8 cores and ended SIGNOFF OPEN, with ptat_phase_margin, bias_startup and ptat_startup met at every corner and the planted fault caught.
 
-CI holds the loop and startup benches and the planted fault. One transistor reading costs about 36 CPU-minutes at the charge tolerance that the period counter needs (design notes), against a budget of 4, so the reading, power, supply, first, steps and inaccuracy benches are in `benches/chain.toml` and run with `make reading`, `make power` and so on (`CORNER=ss_cold` picks a corner). Their rows stay on the pending list until they run in CI.
+CI holds the loop and startup benches and the planted fault. One transistor reading costs about 70 CPU-minutes at the only solver setting that has counted correctly in the whole chain (design notes), against a budget of 4, so the reading, power, supply, first, steps and inaccuracy benches are in `benches/chain.toml` and run with `make reading`, `make power` and so on (`CORNER=ss_cold` picks a corner). Their rows stay on the pending list until they run in CI.
