@@ -29,7 +29,7 @@ The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `
 | bias | xschem/bias.sch | Beta-multiplier reference with one-shot start-up, five 0.25 uA outputs |
 | ptat_amp | xschem/ptat_amp.sch | Amplifier of the PTAT loop, with the loop's start-up |
 | frontend | xschem/frontend.sch | 1:8 pnp_05v5 core, Qv, R1 and R2 in res_high_po, 7-bit trim DAC, pair select |
-| vtc_ramp | xschem/vtc_ramp.sch | Ramp on cap_mim_m3_1 from a self-cascoded lvt source |
+| vtc_ramp | xschem/vtc_ramp.sch | Ramp on cap_mim_m3_1 from a gain-boosted cascoded lvt source |
 | vtc_comp | xschem/vtc_comp.sch | AC-coupled, auto-zeroed threshold comparator (two copies) |
 | tcomp | xschem/tcomp.sch | Time comparator that stores which comparator fired first |
 | ctoi | xschem/ctoi.sch | Constant time-offset injection from replicas of the ring's stages |
@@ -95,13 +95,13 @@ Block figures that the rows depend on:
 | a at codes 0, 64, 127 | 9.93, 10.49, 11.14 | frontend_tb, tt, 471e40a |
 | dVBE, I_P | 54.4 mV, 1.99 uA | frontend_tb, tt, 471e40a |
 | R2 bottom switch | 225 ohm to ground, 87 ohm to E (273 ohm at ss_cold) | frontend_tb, 471e40a |
-| Stage delay tau with a fixed 0.25 uA bias | 2.84 ns (tt), 3.54 (ss_cold), 3.19 (ff_hot); 3.07 at ff, 1.98 V, 27 C on 73f9eab | time_tb, commit after 0fa3e26 that adds the charge-return device |
+| Stage delay tau with a fixed 0.25 uA bias | 2.84 ns (tt), 3.54 (ss_cold), 3.19 (ff_hot); 3.07 at ff, 1.98 V, 27 C on 73f9eab | time_tb, 7c75396 |
 | Offset injection N = (Tcom + start delay) / tau | 4.25 (tt), 4.16 (ss_cold), 4.25 (ff_hot) | time_tb, same commit |
 | Worst count against window width | 0.87 LSB (tt), 0.77 (ss_cold), 0.93 (ff_hot), against one | time_tb, same commit |
-| Ramp slope, 0.2 to 1.2 V, fixed 0.25 uA bias | 0.361 V/us (tt), 0.321 (ss_cold), 0.411 (ff_hot) | vtc_tb, 471e40a |
-| Ramp slope near 1.4 V over slope near 0.4 V | 0.990 (tt), 0.981 (ss_cold), 0.993 (ff_hot), 0.962 at ff, 1.62 V, 125 C | vtc_tb, 471e40a |
-| Ramp step at a comparator trip, twin-ramp bench | -0.044 mV (tt), -0.045 (ss_cold), against 0.05 LSB (0.051 mV at tt) | vtc_tb on the schematics of 661f361 |
-| Lowest comparator top plate after a 1.40 V step | 0.141 V (tt), 0.210 (ss_cold), 0.038 (ff_hot) | vtc_tb, 471e40a |
+| Ramp slope, 0.2 to 1.2 V, fixed 0.25 uA bias | 0.360 V/us (tt), 0.325 (ss_cold), 0.407 (ff_hot) | vtc_tb, commit after 7c75396 with the new ramp source |
+| Ramp slope near 1.4 V over slope near 0.4 V | 0.998 (tt), 0.996 (ss_cold), 0.997 (ff_hot), 0.987 at ff, 1.62 V, 125 C | vtc_tb, same commit |
+| Ramp step at a comparator trip | -0.042 mV (tt), -0.043 (ss_cold), -0.034 (ff_hot), against 0.05 LSB (0.051 mV at tt) | vtc_tb, same commit |
+| Lowest comparator top plate after a 1.40 V step | 0.141 V (tt), 0.210 (ss_cold), 0.039 (ff_hot) | vtc_tb, same commit |
 
 The block benches were also run at four crossed corners (`make crossed`); the table is in the design notes.
 

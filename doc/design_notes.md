@@ -36,9 +36,11 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Ramp sag at 1.62 V and 125 C.** At ff with 1.62 V and 125 C, the ramp's top slope ratio was 0.894 against 0.984 at ff_hot (`vtc_tb`). Near the top, the wide upper device of each self-cascoded unit (W = 80 um, L = 2 um) left saturation, and its channel charge coupled the ramp onto ib and cut every unit's current. The upper devices are now W = 10 um and L = 0.5 um, which gives 0.962 there and 0.990 at tt. C_R grew from 24.2 to 24.6 um a side to keep 0.361 V/us at tt, because the smaller drains took about 3 % of capacitance off the ramp node.
 
-**Ramp headroom at 125 C (open).** The self-cascoded source leaves the ramp's top slope ratio at 0.962 at ff, 1.62 V and 125 C (`make crossed`, commit 471e40a), because its lower devices take 0.21 to 0.26 V and the upper ones leave saturation near 1.3 V. A gain-boosted cascode (commit 80dca78) fixed it in `vtc_tb`: a small NMOS amplifier holds the output units' drain at the reference unit's drain, 0.12 V below vdd, by driving the output cascode, and its tail shares the ib sink. It gave a ratio of 0.987 at ff_hot_low and 0.996 or better at the other six corners, at 0.360 V/us at tt, with 65 to 73 deg of phase margin in its own loop. A wide-swing cascode biased through a resistor had failed before it (0.911 to 0.966 in a transient, because the cascode's gate charge reached ib through the resistor). In the whole chain at ss_cold, though, the new source stopped the reading deck at its first timepoint: the initial operating point failed with a singular matrix, and with `uic` the first step failed on the front end's Q1, with and without KLU, while the same deck with the old source started. The cause is not found yet, so the old source is back in the tree and the item stays open. The new source also raised standby at ff_hot from 21 to 47 nA through lvt leakage.
+**Ramp headroom at 125 C.** The self-cascoded source left the ramp's top slope ratio at 0.962 at ff, 1.62 V and 125 C (`make crossed`, commit 471e40a), because its lower devices took 0.21 to 0.26 V and the upper ones left saturation near 1.3 V. A wide-swing cascode biased through a resistor held the DC current, but read 0.911 to 0.966 in a transient, because the cascode's gate charge reached ib through the resistor. The source is now a gain-boosted cascode: a small NMOS amplifier holds the output units' drain at the reference unit's drain, 0.12 V below vdd, by driving the output cascode, and its tail shares the ib sink with the reference branch, so it adds no current. The first sizing had about 20 dB of gain, because its lvt loads sat within 0.2 V of vdd at ff and 125 C, and 40 deg of phase margin at ss_cold. A narrow regular-Vt pair, lvt loads at W/L = 0.5, two fingers on the units and 10 fF on the amplifier output gave 65 to 73 deg in a deck of the ramp alone. The ratio is now 0.987 at ff_hot_low and 0.996 or better at the other six corners, at 0.360 V/us at tt (`vtc_tb`). The current is 1 % down at 1.49 V, about 0.065 V above the highest crossing rather than the 0.1 V that the plan asks, because no weak-inversion source saturates within 0.09 V at 125 C. Standby at ff_hot rises from 21 to 47 nA through lvt leakage (0.05 nA at tt), and the wake to 0.1 % takes 4.4 us at ss_cold against 3.5 us.
 
-**Top-trip kick read across the ramp's bend.** The old `vtc_tb` fitted lines to the ramp around each trip and read 0.23 to 0.85 mV at the top trip at the slow corners, because the fit picked up the bend near the top. The bench now runs a second, identical ramp with its own comparators, whose trip lies outside the window, and takes the kick from the step of the difference of the two ramps, divided by the slope. Shifting the inputs by 40 mV moves the figure by 0.0002 mV or less. On the self-cascoded source the kicks are -0.044 mV at tt, -0.045 at ss_cold, -0.059 at ss_rc_low and -0.025 at ff_hot_low at the first trip (0.04 LSB at tt). At ss_rc_low and ff_hot_low the ramp reaches its ceiling within the top trip's window, so the bench prints that figure as failed there.
+**Reference sink that would not start.** With the reference branch's sink at L = 19.5 um, the whole-chain reading deck stopped on its first timepoint at ss_cold, with a singular matrix at the operating point and with `uic` alike, and so did a deck of the ramp alone started from 0 V. The ss model fails there at L = 19.5 and 20 um and starts at 18 and 16 um, so the sink is L = 18 um. That raised the charging current by 3.7 %, and C_R went from 24.8 to 25.3 um a side to hold 0.360 V/us. The amplifier's phase margin was not measured again after this change.
+
+**Top-trip kick read across the ramp's bend.** The old `vtc_tb` fitted lines to the ramp around each trip and read 0.23 to 0.85 mV at the top trip at the slow corners, because the fit picked up the bend near the top. The bench now runs a second, identical ramp with its own comparators, whose trip lies outside the window, and takes the kick from the step of the difference of the two ramps, divided by the slope. Shifting the inputs by 40 mV moves the figure by 0.0002 mV or less. The kicks are -0.023 to -0.056 mV at the first trip over the seven corners (-0.042 mV, 0.04 LSB, at tt). At ss_rc_low and ff_hot_low the ramp reaches its ceiling within the top trip's window, so the bench prints that figure as failed there.
 
 **Ramp sag from DIBL.** A single pfet_01v8_lvt in weak inversion (W = 20 um, L = 8 um) lost 3.5 % of its current over the ramp (slope ratio 0.965), and a longer L did not help. The regular pfet stayed near 1.0 V of VSG whatever its size, so it never reached weak inversion. A self-cascoded lvt pair (a wide, short upper device) brought the ratio to 0.987 with the same headroom (`vtc_tb`, tt).
 
@@ -141,9 +143,9 @@ The block benches were run once outside CI at four corners that the locked ones 
 | Phase margin, deg (`loop`) | 61.6 | 58.4 | 56.9 | 62.6 | 64.3 | 66.3 |
 | a at code 64, X / S (`frontend_tb`) | 10.62 / 10.43 | 10.63 / 10.48 | 10.60 / 10.42 | 10.34 / 10.22 | 10.28 / 10.11 | 10.34 / 10.22 |
 | Switch to ground (X) / to E (S), ohm | 225 / 273 | 192 / 104 | 225 / 274 | 244 / 64 | 278 / 85 | 244 / 64 |
-| Ramp slope with 0.25 uA, V/us (`vtc_tb`) | 0.321 | 0.322 | 0.407 | 0.411 | 0.410 | 0.324 |
-| Ramp top slope ratio | 0.981 | 0.992 | 0.980 | 0.993 | 0.962 | 0.993 |
+| Ramp slope with 0.25 uA, V/us (`vtc_tb`) | 0.325 | 0.324 | 0.412 | 0.407 | 0.407 | 0.320 |
+| Ramp top slope ratio | 0.996 | 0.999 | 0.996 | 0.997 | 0.987 | 0.997 |
 | Lowest comparator plate, V | 0.210 | 0.207 | 0.220 | 0.038 | 0.032 | 0.028 |
-| Kick at the first trip, mV, twin-ramp bench | -0.045 | not run | -0.059 | not run | -0.025 | not run |
+| Kick at the first trip, mV | -0.043 | -0.043 | -0.056 | -0.034 | -0.023 | -0.023 |
 
-The kick row comes from the twin-ramp bench on the self-cascoded source (runs outside the project's history, on the schematics of commit 661f361), the others from commit 471e40a. The ramp's top slope ratio at ff_hot_low (0.962) stays open, as above. The PTAT loop's error at ff_hot_low is 876 uV against 546 uV at ff_hot, which belongs to the amplifier's offset. The time path's bench (`time_tb`) was not run at the crossed corners, because the ring was being redesigned at the time.
+The ramp rows come from the gain-boosted source and the twin-ramp bench, on the schematics committed with this table, the others from commit 471e40a. The ramp's top slope ratio at ff_hot_low was 0.962 before. The PTAT loop's error at ff_hot_low is 876 uV against 546 uV at ff_hot, which belongs to the amplifier's offset. The time path's bench (`time_tb`) was not run at the crossed corners, because the ring was being redesigned at the time.
