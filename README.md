@@ -64,7 +64,7 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | ptat_phase_margin | at least 45 deg | 61.2 deg (tt), 61.6 (ss_cold), 62.6 (ff_hot) | CI | schematic |
 | bias_startup | at most 10 us | 0.66 us (tt), 0.76 (ss_cold), 0.61 (ff_hot) | CI | schematic |
 | ptat_startup | at most 10 us | 3.01 us (tt), 4.28 (ss_cold), 2.08 (ff_hot) | CI | schematic |
-| reading_typical, reading_corners, resolution | within 2 C, within 10 C, at most 0.5 C a code | not judged: the phase-read chain converts at tt and 27 C and at ss_cold and -40 C, and fails or reads far off elsewhere (below) | reading bench, outside CI | schematic |
+| reading_typical, reading_corners, resolution | within 2 C, within 10 C, at most 0.5 C a code | not judged: 26.8 C at tt and 27 C (S 1202, 0.30 C a code) with the first circuit's constants; valid counts also at ff_hot and 125 C (below); no valid reading yet elsewhere | reading bench, outside CI | schematic |
 | energy, standby | at most 2 nJ, 50 nA | not measured | power bench, outside CI | |
 | inaccuracy, inaccuracy_mismatch | within 3 C | not measured | inaccuracy bench, outside CI | |
 | reversals, missing_codes | 0 | not measured | steps bench, outside CI | |
@@ -72,19 +72,15 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | first_reading_time, first_reading_error | 50 us, 1 C | not measured | first bench, outside CI | |
 | model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built | | |
 
-The ring is now read at every stage (architecture, "TDC"). These whole-chain readings ran at code 64 with `signoff sim benches/chain.toml reading`, on the netlists of commit bce7506 (the ring before its retuning for corner tracking) with chgtol 1e-16, KLU, device bypass and xtrtol 7 (the last two are no longer in `benches/options.inc`, because their comparison against a tighter run is not complete):
+Whole-chain readings at code 64 ran outside CI with `signoff sim benches/chain.toml reading` (the first row with a copy of that deck that also wrote its waveforms) or `reading_tight`, the same deck at tighter tolerances, with 8 to 13 runs sharing 8 cores:
 
-| Corner and temperature | Z | X | S | N | tau | S crossing after release | Analysis time |
-|---|---|---|---|---|---|---|---|
-| tt, 27 C | 4 | -116 | 1160 | 4.35 | 3.03 ns | 3.70 us | 2,136 s |
-| tt, 125 C | 0 | 257 | 1319 | | 2.23 ns | 3.02 us | 2,400 s, a conversion failed (timed_out set) |
-| tt, -40 C | 2551 | 2270 | 0 | | 4.41 ns | 4.49 us | 2,566 s, a conversion failed (timed_out set) |
-| ss_cold, 27 C | 0 | -146 | 1604 | | 3.32 ns | 4.96 us | 2,546 s, a conversion failed (timed_out set) |
-| ff_hot, 27 C | 4 | -439 | 1377 | 4.21 | 3.20 ns | 2.70 us | 1,859 s |
-| ss_cold, -40 C | 4 | -313 | 1038 | 4.15 | 5.61 ns | 6.15 us | 2,752 s |
-| ff_hot, 125 C | 4 | 298 | 863 | 4.30 | 2.44 ns | 2.26 us | 1,738 s |
+| Netlists | Corner and temperature | Setting | Z | X | S | N | tau | Timepoints | Analysis time |
+|---|---|---|---|---|---|---|---|---|---|
+| 661f361 | tt, 27 C | chgtol 1e-16, trtol 1 (`benches/options.inc`) | 4 | -118 | 1202 | 4.244 | 2.889 ns | 173,857 | 4,083 s |
+| 0fa3e26 | tt, 27 C | chgtol 2.5e-16, trtol 1.75 | 4 | -118 | 1201 | 4.215 | 2.889 ns | 145,138 | 4,413 s |
+| 0fa3e26 | ff_hot, 125 C | chgtol 2.5e-16, trtol 1.75 | 4 | 179 | 990 | 4.233 | 2.094 ns | 120,607 | 3,878 s |
 
-The tt reading at 27 C gives 26.2 C with the first circuit's constants, but the others are wrong. At tt at both ends of the temperature range and at ss_cold and 27 C a conversion was flagged as failed (where Z is 0, the Z window held no ring transition), at ff and 27 C X and S came out about 340 and 530 counts high, and at ff_hot and 125 C the reading gives about 185 C. The ss_cold reading at -40 C converts and gives -45.8 C with those constants. A and B in `benches/constants.json` are still the first circuit's (commit 04c1278), because no valid set of typical readings across temperature exists yet for the new ring. Readings with chgtol 1e-15 gave counts whole ring periods off (design notes).
+With the first circuit's A and B (commit 04c1278), which are still in `benches/constants.json` because valid typical readings at -40 and 125 C do not exist yet for the new ring, the tt reading at 27 C gives 26.8 C and the ff_hot reading at 125 C gives 126.5 C. Cheaper settings lost period counts in the simulation (design notes), and the earlier wrong readings at tt at -40 and 125 C and at ff_hot were made with such settings.
 
 Block figures that the rows depend on:
 
@@ -98,7 +94,7 @@ Block figures that the rows depend on:
 | Stage delay tau with a fixed 0.25 uA bias | 2.84 ns (tt), 3.54 (ss_cold), 3.19 (ff_hot); 3.07 at ff, 1.98 V, 27 C on 73f9eab | time_tb, 7c75396 |
 | Offset injection N = (Tcom + start delay) / tau | 4.25 (tt), 4.16 (ss_cold), 4.25 (ff_hot) | time_tb, same commit |
 | Worst count against window width | 0.87 LSB (tt), 0.77 (ss_cold), 0.93 (ff_hot), against one | time_tb, same commit |
-| Ramp slope, 0.2 to 1.2 V, fixed 0.25 uA bias | 0.360 V/us (tt), 0.325 (ss_cold), 0.407 (ff_hot) | vtc_tb, commit after 7c75396 with the new ramp source |
+| Ramp slope, 0.2 to 1.2 V, fixed 0.25 uA bias | 0.360 V/us (tt), 0.325 (ss_cold), 0.407 (ff_hot) | vtc_tb, 8d78c38 |
 | Ramp slope near 1.4 V over slope near 0.4 V | 0.998 (tt), 0.996 (ss_cold), 0.997 (ff_hot), 0.987 at ff, 1.62 V, 125 C | vtc_tb, same commit |
 | Ramp step at a comparator trip | -0.042 mV (tt), -0.043 (ss_cold), -0.034 (ff_hot), against 0.05 LSB (0.051 mV at tt) | vtc_tb, same commit |
 | Lowest comparator top plate after a 1.40 V step | 0.141 V (tt), 0.210 (ss_cold), 0.039 (ff_hot) | vtc_tb, same commit |
