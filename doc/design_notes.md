@@ -159,5 +159,8 @@ The block benches were run once outside CI at four corners that the locked ones 
 | Ramp top slope ratio | 0.996 | 0.999 | 0.996 | 0.997 | 0.987 | 0.997 |
 | Lowest comparator plate, V | 0.210 | 0.207 | 0.220 | 0.038 | 0.032 | 0.028 |
 | Kick at the first trip, mV | -0.043 | -0.043 | -0.056 | -0.034 | -0.023 | -0.023 |
+| Stage delay tau with 0.25 uA, ns (`time_tb`) | 3.542 | 3.701 | 3.542 | 3.190 | 2.219 | 3.190 |
+| N (`time_tb`) | 4.162 | 4.250 | 4.159 | 4.247 | 4.269 | 4.259 |
+| Worst count against window width, LSB (`time_tb`) | 0.77 | 0.70 | 0.78 | 0.93 | 0.71 | 0.93 |
 
-The ramp rows come from the gain-boosted source and the twin-ramp bench, on the schematics committed with this table, the others from commit 471e40a. The ramp's top slope ratio at ff_hot_low was 0.962 before. The PTAT loop's error at ff_hot_low is 876 uV against 546 uV at ff_hot, which belongs to the amplifier's offset. The time path's bench (`time_tb`) was not run at the crossed corners, because the ring was being redesigned at the time.
+The ramp rows come from the gain-boosted source and the twin-ramp bench, on the schematics committed with this table, the others from commit 471e40a. The ramp's top slope ratio at ff_hot_low was 0.962 before. The PTAT loop's error at ff_hot_low is 876 uV against 546 uV at ff_hot, which belongs to the amplifier's offset. The `time_tb` rows come from commit 7c75396 at the locked corners and from the schematics of commit 8d78c38, which has the same time path, at the crossed ones. Every count there lies within one LSB of its window.
