@@ -64,7 +64,7 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | ptat_phase_margin | at least 45 deg | 61.2 deg (tt), 61.6 (ss_cold), 62.6 (ff_hot) | CI | schematic |
 | bias_startup | at most 10 us | 0.66 us (tt), 0.76 (ss_cold), 0.61 (ff_hot) | CI | schematic |
 | ptat_startup | at most 10 us | 3.01 us (tt), 4.28 (ss_cold), 2.08 (ff_hot) | CI | schematic |
-| reading_typical, reading_corners, resolution | within 2 C, within 10 C, at most 0.5 C a code | not judged: 26.8 C at tt and 27 C (S 1202, 0.30 C a code), 126.5 C at ff_hot and 125 C and -44.9 C at ss_cold and -40 C with the first circuit's constants (below); no valid reading yet at the other points | reading bench, outside CI | schematic |
+| reading_typical, reading_corners, resolution | within 2 C, within 10 C, at most 0.5 C a code | not judged: 26.8 C at tt and 27 C (S 1202, 0.30 C a code), 27.1 C (S 995, 0.36 C a code) and 126.5 C at ff_hot, and -44.9 C at ss_cold and -40 C, with the first circuit's constants (below); no valid reading yet at the other points | reading bench, outside CI | schematic |
 | energy, standby | at most 2 nJ, 50 nA | not measured | power bench, outside CI | |
 | inaccuracy, inaccuracy_mismatch | within 3 C | not measured | inaccuracy bench, outside CI | |
 | reversals, missing_codes | 0 | not measured | steps bench, outside CI | |
@@ -80,8 +80,9 @@ Whole-chain readings at code 64 ran outside CI with `signoff sim benches/chain.t
 | 0fa3e26 | tt, 27 C | chgtol 2.5e-16, trtol 1.75 | 4 | -118 | 1201 | 4.215 | 2.889 ns | 145,138 | 4,413 s |
 | 0fa3e26 | ff_hot, 125 C | chgtol 2.5e-16, trtol 1.75 | 4 | 179 | 990 | 4.233 | 2.094 ns | 120,607 | 3,878 s |
 | 0fa3e26 | ss_cold, -40 C | chgtol 2.5e-16, trtol 1.75 | 4 | -318 | 1064 | 4.177 | 5.424 ns | 169,438 | 5,018 s |
+| 7c75396 | ff_hot, 27 C | chgtol 1e-16, trtol 1 (`benches/options.inc`) | 4 | -97 | 995 | 4.250 | 2.526 ns | 152,009 | 3,807 s |
 
-With the first circuit's A and B (commit 04c1278), which are still in `benches/constants.json` because valid typical readings at -40 and 125 C do not exist yet for the new ring, the tt reading at 27 C gives 26.8 C, the ff_hot reading at 125 C 126.5 C and the ss_cold reading at -40 C -44.9 C. Cheaper settings lost period counts in the simulation (design notes), and the earlier wrong readings at tt at -40 and 125 C and at ff_hot were made with such settings.
+With the first circuit's A and B (commit 04c1278), which are still in `benches/constants.json` because valid typical readings at -40 and 125 C do not exist yet for the new ring, the tt reading at 27 C gives 26.8 C, the ff_hot readings 27.1 C at 27 C and 126.5 C at 125 C, and the ss_cold reading at -40 C -44.9 C. Cheaper settings lost period counts in the simulation (design notes), and the earlier wrong readings at tt at -40 and 125 C and at ff_hot were made with such settings.
 
 Block figures that the rows depend on:
 
@@ -106,7 +107,7 @@ The block benches were also run at four crossed corners (`make crossed`); the ta
 
 You need the tools that CI installs or finds (`.ci/run`): ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
-Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature:
+Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature (about 70 minutes of one core):
 
 ```
 make reading-27

@@ -134,12 +134,13 @@ The reading, supply, first, steps, inaccuracy and power benches therefore stay o
 | tt, 27 C | chgtol 2.5e-16, trtol 1.75 | 4 | -118 | 1201 | 4.215 | 2.889 ns | 145,138 | 4,413 s |
 | ff_hot, 125 C | chgtol 2.5e-16, trtol 1.75 | 4 | 179 | 990 | 4.233 | 2.094 ns | 120,607 | 3,878 s |
 | ss_cold, -40 C | chgtol 2.5e-16, trtol 1.75 | 4 | -318 | 1064 | 4.177 | 5.424 ns | 169,438 | 5,018 s |
+| ff_hot, 27 C (commit 7c75396) | chgtol 1e-16, trtol 1 | 4 | -97 | 995 | 4.250 | 2.526 ns | 152,009 | 3,807 s |
 | ff_hot, 125 C | chgtol 1e-16, xtrtol 7 | 4 | 179 | 989 | 4.230 | 2.096 ns | 65,755 | 1,895 s |
 | ff_hot, 27 C | chgtol 1e-16, xtrtol 7 | 14 | -88 | 985 | 4.289 | 2.527 ns | 68,160 | 1,959 s |
 | ss_cold, -40 C | chgtol 1e-15, xtrtol 7 | 4 | -319 | 1065 | 4.280 | 5.427 ns | 49,395 | 2,417 s |
 | ss_cold, 27 C | chgtol 1e-15, xtrtol 7 | 4 | -126 | 1260 | 4.133 | 3.699 ns | 45,253 | 2,243 s |
 
-At ff_hot and 125 C, chgtol 1e-16 with xtrtol 7 matches the tighter run within one count and 0.003 in N at about half its timepoints. At ff_hot and 27 C the same setting read Z = 14. Its waveform shows how the flops fail: the solver stepped 1.83 ns across the moment when both comparator outputs rose and the window opened, and within that one step bit 0 of the period counter went from 0 to 1 with its clock (p0) still low. The flop's latch converged to its other state while the nodes around it jumped, and the error check accepted the step. A wider timestep tolerance makes such steps likelier, but none of the settings tried rules them out, so the remedy has to keep the solver from stepping across a comparator trip, or make the flops' state survive such a step. At ss_cold and -40 C, chgtol 1e-15 with xtrtol 7 read the counts of the tighter run within one, but N 0.10 higher (4.280 against 4.177), twice what the comparison allows, so that setting would fail there even without lost counts.
+At ff_hot and 125 C, chgtol 1e-16 with xtrtol 7 matches the tighter run within one count and 0.003 in N at about half its timepoints. At ff_hot and 27 C the same setting read Z = 14, while the kept setting (chgtol 1e-16, trtol 1, on commit 7c75396, whose time path differs only by the charge-return device) read Z = 4 with the same raw X and S counts within one. Its waveform shows how the flops fail: the solver stepped 1.83 ns across the moment when both comparator outputs rose and the window opened, and within that one step bit 0 of the period counter went from 0 to 1 with its clock (p0) still low. The flop's latch converged to its other state while the nodes around it jumped, and the error check accepted the step. A wider timestep tolerance makes such steps likelier, but none of the settings tried rules them out, so the remedy has to keep the solver from stepping across a comparator trip, or make the flops' state survive such a step. At ss_cold and -40 C, chgtol 1e-15 with xtrtol 7 read the counts of the tighter run within one, but N 0.10 higher (4.280 against 4.177), twice what the comparison allows, so that setting would fail there even without lost counts.
 
 
 **Result pins read mid-edge.** The reading bench stopped the transient as done crossed 0.9 V and decoded the result pins at that instant. Done and the result registers change on the same clock edge, so at ff_hot (1.98 V, decoding threshold 0.99 V) every pin still read low and the reading showed S = 0. The bench now runs to a fixed 48 us, takes the done time from a measurement, and decodes the pins, which hold until en falls, at the end.
