@@ -81,8 +81,9 @@ Whole-chain readings at code 64 ran outside CI with `signoff sim benches/chain.t
 | 0fa3e26 | ff_hot, 125 C | chgtol 2.5e-16, trtol 1.75 | 4 | 179 | 990 | 4.233 | 2.094 ns | 120,607 | 3,878 s |
 | 0fa3e26 | ss_cold, -40 C | chgtol 2.5e-16, trtol 1.75 | 4 | -318 | 1064 | 4.177 | 5.424 ns | 169,438 | 5,018 s |
 | 7c75396 | ff_hot, 27 C | chgtol 1e-16, trtol 1 (`benches/options.inc`) | 4 | -97 | 995 | 4.250 | 2.526 ns | 152,009 | 3,807 s |
+| 8d78c38 | tt, 27 C | chgtol 1e-16, trtol 1 (`benches/options.inc`) | 4 | -126 | 1292 | 4.237 | 2.891 ns | 185,335 | 4,855 s |
 
-With the first circuit's A and B (commit 04c1278), which are still in `benches/constants.json` because valid typical readings at -40 and 125 C do not exist yet for the new ring, the tt reading at 27 C gives 26.8 C, the ff_hot readings 27.1 C at 27 C and 126.5 C at 125 C, and the ss_cold reading at -40 C -44.9 C. Cheaper settings lost period counts in the simulation (design notes), and the earlier wrong readings at tt at -40 and 125 C and at ff_hot were made with such settings.
+With the first circuit's A and B (commit 04c1278), which are still in `benches/constants.json` because valid typical readings at -40 and 125 C do not exist yet for the new ring, the tt readings at 27 C give 26.8 C (661f361) and 27.1 C (8d78c38, whose ramp runs about 7 % slower in the chain), the ff_hot readings 27.1 C at 27 C and 126.5 C at 125 C, and the ss_cold reading at -40 C -44.9 C. Cheaper settings lost period counts in the simulation (design notes), and the earlier wrong readings at tt at -40 and 125 C and at ff_hot were made with such settings.
 
 Block figures that the rows depend on:
 

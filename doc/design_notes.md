@@ -140,7 +140,7 @@ The reading, supply, first, steps, inaccuracy and power benches therefore stay o
 | ss_cold, -40 C | chgtol 1e-15, xtrtol 7 | 4 | -319 | 1065 | 4.280 | 5.427 ns | 49,395 | 2,417 s |
 | ss_cold, 27 C | chgtol 1e-15, xtrtol 7 | 4 | -126 | 1260 | 4.133 | 3.699 ns | 45,253 | 2,243 s |
 
-At ff_hot and 125 C, chgtol 1e-16 with xtrtol 7 matches the tighter run within one count and 0.003 in N at about half its timepoints. At ff_hot and 27 C the same setting read Z = 14, while the kept setting (chgtol 1e-16, trtol 1, on commit 7c75396, whose time path differs only by the charge-return device) read Z = 4 with the same raw X and S counts within one. Its waveform shows how the flops fail: the solver stepped 1.83 ns across the moment when both comparator outputs rose and the window opened, and within that one step bit 0 of the period counter went from 0 to 1 with its clock (p0) still low. The flop's latch converged to its other state while the nodes around it jumped, and the error check accepted the step. A wider timestep tolerance makes such steps likelier, but none of the settings tried rules them out, so the remedy has to keep the solver from stepping across a comparator trip, or make the flops' state survive such a step. A first try of the former, chgtol 1e-16 with xtrtol 7 and the step capped at 1 ns (the tmax of `tran`), read Z 4, X -106, S 1085 and N 4.337 at ff_hot and 27 C on commit 8d78c38, with the counter matching the p0 rises in every window, in 93,456 timepoints and 2,665 s, and Z 4, X -127, S 1290 and N 4.240 at tt and 27 C in 104,094 timepoints and 2,998 s; it has no tighter run to compare with yet. On that commit S at tt is 1290 against 1202 on the old ramp source, because the bias block sinks about 5 to 7 % less into the new source's ib pin than the fixed 0.25 uA of `vtc_tb`, which slows the chain's ramp. That is above the 900 to 1200 that the plan gives at tt, and costs that many more ring periods. At ss_cold and -40 C, chgtol 1e-15 with xtrtol 7 read the counts of the tighter run within one, but N 0.10 higher (4.280 against 4.177), twice what the comparison allows, so that setting would fail there even without lost counts.
+At ff_hot and 125 C, chgtol 1e-16 with xtrtol 7 matches the tighter run within one count and 0.003 in N at about half its timepoints. At ff_hot and 27 C the same setting read Z = 14, while the kept setting (chgtol 1e-16, trtol 1, on commit 7c75396, whose time path differs only by the charge-return device) read Z = 4 with the same raw X and S counts within one. Its waveform shows how the flops fail: the solver stepped 1.83 ns across the moment when both comparator outputs rose and the window opened, and within that one step bit 0 of the period counter went from 0 to 1 with its clock (p0) still low. The flop's latch converged to its other state while the nodes around it jumped, and the error check accepted the step. A wider timestep tolerance makes such steps likelier, but none of the settings tried rules them out, so the remedy has to keep the solver from stepping across a comparator trip, or make the flops' state survive such a step. A first try of the former, chgtol 1e-16 with xtrtol 7 and the step capped at 1 ns (the tmax of `tran`), read Z 4, X -106, S 1085 and N 4.337 at ff_hot and 27 C on commit 8d78c38, with the counter matching the p0 rises in every window, in 93,456 timepoints and 2,665 s, and Z 4, X -127, S 1290 and N 4.240 at tt and 27 C in 104,094 timepoints and 2,998 s; it has no tighter run to compare with yet, but the kept setting on the same commit read Z 4, X -126, S 1292 and N 4.237 at tt and 27 C in 185,335 timepoints and 4,855 s. On that commit S at tt is 1290 against 1202 on the old ramp source, because the bias block sinks about 5 to 7 % less into the new source's ib pin than the fixed 0.25 uA of `vtc_tb`, which slows the chain's ramp. That is above the 900 to 1200 that the plan gives at tt, and costs that many more ring periods. At ss_cold and -40 C, chgtol 1e-15 with xtrtol 7 read the counts of the tighter run within one, but N 0.10 higher (4.280 against 4.177), twice what the comparison allows, so that setting would fail there even without lost counts.
 
 
 **Result pins read mid-edge.** The reading bench stopped the transient as done crossed 0.9 V and decoded the result pins at that instant. Done and the result registers change on the same clock edge, so at ff_hot (1.98 V, decoding threshold 0.99 V) every pin still read low and the reading showed S = 0. The bench now runs to a fixed 48 us, takes the done time from a measurement, and decodes the pins, which hold until en falls, at the end.
