@@ -57,7 +57,7 @@ The trim search, the real-number model, the drawn front end, the OpenROAD flow a
 
 ## Results
 
-The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit a553594 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the schematics of the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
+The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit b284d73 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the schematics of the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -139,6 +139,6 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 ## CI
 
-`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit a553594, with an empty HOME, `make check` took 41 s on 8 cores and ended SIGNOFF OPEN, with ptat_phase_margin, bias_startup and ptat_startup met at every corner and the planted fault caught.
+`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit b284d73, with an empty HOME, `make check` took 38 s on 8 cores and ended SIGNOFF OPEN, with ptat_phase_margin (worst 61.2 deg), bias_startup (worst 0.76 us) and ptat_startup (worst 4.29 us) met at every corner and the planted fault caught.
 
 CI holds the loop and startup benches and the planted fault. One transistor reading costs about 70 CPU-minutes at the only solver setting that has counted correctly in the whole chain (design notes), against a budget of 4, so the reading, power, supply, first, steps and inaccuracy benches are in `benches/chain.toml` and run with `make reading`, `make power` and so on (`CORNER=ss_cold` picks a corner). Their rows stay on the pending list until they run in CI.
