@@ -64,13 +64,13 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Phase-read ring.** The ring is now read at every stage (architecture, "TDC"), so the LSB is one stage delay. Its five gated starved stages run at tau = 2.83 ns at tt with a fixed 0.25 uA bias, 3.54 ns at ss_cold, 3.18 ns at ff_hot and 3.07 ns at ff, 1.98 V and 27 C (`time_tb`, commit 73f9eab). Offset injection gives N = 4.27, 4.19, 4.25 and 4.25 there. The ring draws 7.9 uA while running and 0.50 uA idle at tt. On the first cut (commit bce7506) the ring with its taps took about 0.46 pJ a period at tt, about 0.056 nJ over 120 periods, and the period counter about 0.012 nJ.
 
-**Counter flops flipping in simulation.** At chgtol = 1e-15 the kit flops of the period counter changed state within one timestep while their clock was still, and counts came out whole periods off (393 for 303 in `time_tb` on the netlists of commit bce7506). The kit's cell netlists carry no junction areas, so the charge swing of their internal nodes lies under the tolerance. The period counter and its gates now use the kit cells as Magic extracts them from the kit's own layouts, with junction areas and wiring capacitance (`scripts/extract_kit_cells.py`, run by `make`). With them `time_tb` at tt counts correctly at chgtol = 1e-15 (count_long 303, N 4.257, 19,010 timepoints) against a run at 4 x tighter tolerances (chgtol 2.5e-16, trtol 1.75: count_long 302, N 4.255, 46,727 timepoints), and wrongly at the default 1e-14 (count_long 602), so `time_tb` runs at 1e-15. In the whole chain the same flops still flip at 1e-15 when the truncation tolerance is loosened (below).
+**Counter flops flipping in simulation.** At chgtol = 1e-15 the kit flops of the period counter changed state within one timestep while their clock was still, and counts came out whole periods off (393 for 303 in `time_tb` on the netlists of commit bce7506). The kit's cell netlists carry no junction areas, so the charge swing of their internal nodes lies under the tolerance. The period counter and its gates now use the kit cells as Magic extracts them from the kit's own layouts, with junction areas and wiring capacitance (`scripts/extract_kit_cells.py`, run by `make`). With them `time_tb` at tt (schematics of commit 661f361 with the extracted cells) counts correctly at chgtol = 1e-15 (count_long 303, N 4.257, 19,010 timepoints) against a run at 4 x tighter tolerances (chgtol 2.5e-16, trtol 1.75: count_long 302, N 4.255, 46,727 timepoints), and wrongly at the default 1e-14 (count_long 602), so `time_tb` runs at 1e-15. In the whole chain the same flops still flip at 1e-15 when the truncation tolerance is loosened (below).
 
 **Uneven tap spacing.** With starvers of equal width, the nfet copy carried about half the pfet current, so the taps of falling nodes fired 0.6 LSB late, alternate codes were 1.6 and 0.4 LSB wide, and counts at tt were up to 1.2 LSB off. A three times wider nfet starver brought the spacing within +-0.4 LSB at every corner, but made the ring slower at the fast process than at typical (tau 3.78 ns at ff and 27 C against 2.85 ns), which the ramp does not follow.
 
 **Stage delay against the ramp over corners.** Even at a fixed current the ring slows at the high supply and at the fast process (tt at 1.98 V is 1.18 times slower than at 1.8 V, ff at 1.8 V 1.12 times), while the ramp speeds up 1.13 times at ff. An exact 1:6 mirror of equal units made it worse (ff_hot 1.92 times tt), because the six-unit starvers added node charge, and one 1.26 um nfet starver fell to 0.87 of its tt current at ff while narrow units gain current there. Wide short diodes (1/1 um, four units) against narrow short starvers (pfet 0.42/0.25 um twice, nfet 0.42/0.5 um three times) now raise the starver current at ff about as fast as the ring slows: tau at ff and 27 C is 1.085 times tt and at ff_hot 1.12 times (commit 73f9eab). Two short pfet units also store more charge between starver and gate device, which brings the restart from 1.33 to 1.16 tau at tt. The tap gaps stay within 0.69 to 1.30 tau over corners (a ring-only deck).
 
-**Drift of tau over a long window.** After the tracking change, the 300 LSB window of `time_tb` at tt read 1.33 to 1.37 LSB low, against one LSB, and a run at 4 x tighter tolerances read the same. When the window opens, the starver gates give channel charge back onto the bias lines: vbn rises about 0.7 mV and vbp falls about 0.2 mV, and both recover through the diodes in about 200 ns (70 tau). The first periods after a start therefore run about 0.5 % fast, and `time_tb`, which takes its LSB from one early period, set its long window 1.5 tau short. With vbn and vbp from ideal sources tau was flat within 0.04 % from the second period on. An nfet (W = 0.42 um, L = 0.3 um) with its gate on vbn and its source and drain on en_b now takes that charge from vbn as en_b falls and returns it when the ring stops. It draws no static current and leaves the wake unchanged (vbn within 50 uV 2.7 us after pd falls at tt, 4.4 us at ss_cold). A matched nfet and pfet pair over-corrected by 0.17 to 0.23 %, because the overlap charge of a minimum device already matches the kick, and an nfet at L = 0.5 um over-corrected by 0.13 %. The worst count is now 0.87 LSB at tt, 0.77 at ss_cold and 0.93 at ff_hot, with tau 2.839, 3.542 and 3.190 ns and N 4.245, 4.162 and 4.247 (`time_tb`, on the schematics committed with this note).
+**Drift of tau over a long window.** After the tracking change, the 300 LSB window of `time_tb` at tt read 1.33 to 1.37 LSB low, against one LSB, and a run at 4 x tighter tolerances read the same. When the window opens, the starver gates give channel charge back onto the bias lines: vbn rises about 0.7 mV and vbp falls about 0.2 mV, and both recover through the diodes in about 200 ns (70 tau). The first periods after a start therefore run about 0.5 % fast, and `time_tb`, which takes its LSB from one early period, set its long window 1.5 tau short. With vbn and vbp from ideal sources tau was flat within 0.04 % from the second period on. An nfet (W = 0.42 um, L = 0.3 um) with its gate on vbn and its source and drain on en_b now takes that charge from vbn as en_b falls and returns it when the ring stops. It draws no static current and leaves the wake unchanged (vbn within 50 uV 2.7 us after pd falls at tt, 4.4 us at ss_cold). A matched nfet and pfet pair over-corrected by 0.17 to 0.23 %, because the overlap charge of a minimum device already matches the kick, and an nfet at L = 0.5 um over-corrected by 0.13 %. The worst count is now 0.87 LSB at tt, 0.77 at ss_cold and 0.93 at ff_hot, with tau 2.839, 3.542 and 3.190 ns and N 4.245, 4.162 and 4.247 (`time_tb`, commit 7c75396).
 
 **Keepers fighting reset.** Long-L keepers held n2 low against the reset pfet at ss_cold, and long-L enable devices at the node dumped channel charge at restart. The keepers are now disabled by hold = nor(en, rst), and their enable devices are minimum size beside the node.
 
@@ -113,7 +113,7 @@ On the phase-read ring (netlists of commit bce7506, tt, 27 C, KLU, device bypass
 
 At 1e-15 the counts are wrong: Z = 24 is four stage delays and two whole periods, because the period counter's kit flops changed state between clock edges (the same fault that `time_tb` showed). The same setting gave Z = 34 and X = -935 at ff_hot and 27 C. Against a run at 4 x tighter tolerances on the same netlists at tt and 27 C (chgtol 2.5e-17, trtol and xtrtol 1.75, no bypass: Z 4, X -113, S 1150, N 4.261, tau 3.018 ns, 220,398 timepoints, 5,991 s), the run with bypass and xtrtol = 7 (Z 4, X -116, S 1160, N 4.353) differs by 3 and 10 counts and by 0.09 in N, beyond the 1 LSB and 0.05 allowed, so neither is kept.
 
-**Where a reading's timepoints go.** A reading at tt and 27 C on the netlists of commit 661f361 with the settings of `benches/options.inc` (chgtol 1e-16, trtol 1 as XSPICE forces, KLU) read Z 4, X -118, S 1202 and N 4.244 (tau 2.889 ns) in 173,857 timepoints, 543,293 Newton iterations and 4,083 s. Its waveform shows about 220 accepted timepoints a microsecond while only clk runs (55 a clk cycle) and about 28,000 a microsecond while the ring runs, about 800 a ring period, so the ring's 130 or so periods are four fifths of the run. The ring alone, in a small deck of gro and the period counter at a fixed 0.25 uA with no XSPICE device, took about 230 timepoints a period at chgtol 1e-15 and trtol 7, 280 with the counter, 100 at 1e-14 and 500 at 1e-16. The first circuit's ring cost 66 a period at 1e-15. Each stage transition of the phase-read ring fires three fast events (the starved inverter, its Schmitt tap and the tap's output inverter) beside the charge sharing at its gate devices, and every one of them sets the step.
+**Where a reading's timepoints go.** A reading at tt and 27 C on the netlists of commit 661f361 with the settings of `benches/options.inc` (chgtol 1e-16, trtol 1 as XSPICE forces, KLU) read Z 4, X -118, S 1202 and N 4.244 (tau 2.889 ns) in 173,857 timepoints, 543,293 Newton iterations and 4,083 s. Its waveform shows about 220 accepted timepoints a microsecond while only clk runs (55 a clk cycle) and about 28,000 a microsecond while the ring runs, about 800 a ring period, so the ring's 130 or so periods are four fifths of the run. The ring alone, in a deck outside the project of gro and the period counter at a fixed 0.25 uA with no XSPICE device (schematics of commit 661f361 with the extracted counter cells, tt), took about 230 timepoints a period at chgtol 1e-15 and trtol 7, 280 with the counter, 100 at 1e-14 and 500 at 1e-16. The first circuit's ring cost 66 a period at 1e-15. Each stage transition of the phase-read ring fires three fast events (the starved inverter, its Schmitt tap and the tap's output inverter) beside the charge sharing at its gate devices, and every one of them sets the step.
 
 **Settings tried for the chain (open).** Three attempts at a cheaper setting, each checked against the counts of the run above or of a 4 x tighter run:
 
@@ -123,7 +123,7 @@ At 1e-15 the counts are wrong: Z = 24 is four stage delays and two whole periods
 | Kit cells extracted from their layouts (above), chgtol 1e-15, xtrtol = 7 | 661f361 and the extracted cells | 43,541 timepoints and 1,360 s at tt and 27 C, but X -199 against -118: bit 3 of the period counter changed state at the first p0 rise after the ring had been held, in one 1.1 ns step. Z 24 at 125 C, and at -40 C the counter held 177 after 113 rises of p0 |
 | The same with estimated wiring on the counter (3 fF on p0 and each q_b, 2 fF on each q) | 0fa3e26 | At tt and 125 C, started from an operating point, Z 4, X 221, S 1214 and N 4.368 with the counter matching the p0 rises in every window (45,295 timepoints, 1,556 s). Started from rest (commit 0fa3e26, as the bench now does), X -158 at tt and 27 C, Z 110 at -40 C, Z 52 at 125 C, Z 54 at ff_hot and 27 C and X 1479 at ff_hot and 125 C. Only ss_cold gave plausible counts (Z 4, X -319, S 1065 at -40 C and Z 4, X -126, S 1260 at 27 C) |
 
-Each of these runs took 39,000 to 50,000 timepoints and 1,360 to 2,480 s with 8 to 13 runs sharing 8 cores, so a correct reading at chgtol 1e-15 would cost about 25 CPU-minutes, still six times the budget. The flops fail only where the solver steps across a whole clock edge of the ripple chain, which a quiet spell before the window invites, and which trtol = 7 allows. `benches/options.inc` therefore stays at chgtol 1e-16 with trtol 1, the one setting whose reading at tt and 27 C agrees with a tighter run (X -118, S 1202, N 4.244 against X -118, S 1201, N 4.236 at chgtol 2.5e-16 and trtol 1.75 with the extracted cells, 144,578 timepoints). Its comparison at ss_cold and ff_hot is not made yet, and neither is one at 4 x tighter than itself. A smooth clk (a tanh of a sine, no breakpoints) cut the accepted timepoints of the 12 us wake from 34 to 22 a clk cycle, but raised the Newton iterations by half and the analysis time from 87 to 121 s, so the pulse clk stays. Reaching the 4-minute budget needs a ring whose stage transitions fire fewer fast events, or fewer ring periods a reading, and a period counter that tolerates a coarse step.
+Each of these runs took 39,000 to 50,000 timepoints and 1,360 to 2,480 s with 8 to 13 runs sharing 8 cores, so a correct reading at chgtol 1e-15 would cost about 25 CPU-minutes, still six times the budget. The flops fail only where the solver steps across a whole clock edge of the ripple chain, which a quiet spell before the window invites, and which trtol = 7 allows. `benches/options.inc` therefore stays at chgtol 1e-16 with trtol 1, the one setting whose reading at tt and 27 C agrees with a tighter run (X -118, S 1202, N 4.244 against X -118, S 1201, N 4.236 at chgtol 2.5e-16 and trtol 1.75 with the extracted cells, 144,578 timepoints). Its comparison at ss_cold and ff_hot is not made yet, and neither is one at 4 x tighter than itself. A smooth clk (a tanh of a sine, no breakpoints) cut the accepted timepoints of the 12 us wake from 34 to 22 a clk cycle (a wake-only copy of the reading deck at tt on the schematics of commit 661f361 with the extracted counter cells), but raised the Newton iterations by half and the analysis time from 87 to 121 s, so the pulse clk stays. Reaching the 4-minute budget needs a ring whose stage transitions fire fewer fast events, or fewer ring periods a reading, and a period counter that tolerates a coarse step.
 
 The reading, supply, first, steps, inaccuracy and power benches therefore stay out of CI (`benches/chain.toml`), and their rows stay on the pending list.
 
@@ -165,4 +165,4 @@ The block benches were run once outside CI at four corners that the locked ones 
 | N (`time_tb`) | 4.162 | 4.250 | 4.159 | 4.247 | 4.269 | 4.259 |
 | Worst count against window width, LSB (`time_tb`) | 0.77 | 0.70 | 0.78 | 0.93 | 0.71 | 0.93 |
 
-The ramp rows come from the gain-boosted source and the twin-ramp bench, on the schematics committed with this table, the others from commit 471e40a. The ramp's top slope ratio at ff_hot_low was 0.962 before. The PTAT loop's error at ff_hot_low is 876 uV against 546 uV at ff_hot, which belongs to the amplifier's offset. The `time_tb` rows come from commit 7c75396 at the locked corners and from the schematics of commit 8d78c38, which has the same time path, at the crossed ones. Every count there lies within one LSB of its window.
+The ramp rows come from the gain-boosted source and the twin-ramp bench on commit 8d78c38, the others from commit 471e40a. The ramp's top slope ratio at ff_hot_low was 0.962 before. The PTAT loop's error at ff_hot_low is 876 uV against 546 uV at ff_hot, which belongs to the amplifier's offset. The `time_tb` rows come from commit 7c75396 at the locked corners and from the schematics of commit 8d78c38, which has the same time path, at the crossed ones. Every count there lies within one LSB of its window.
