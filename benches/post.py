@@ -11,10 +11,14 @@ import readout  # noqa: E402
 def reading(figures, constants):
     if figures["done_seen"] != 1 or figures["timeout_seen"] != 0:
         raise readout.ReadoutError("the reading did not complete")
+    if figures["window_failures"] != 0:
+        raise readout.ReadoutError("a window of the reading was not found in the waveforms")
+    readout.check_offset_count(figures["z_count"], figures["n_offset"])
     value = readout.temperature_c(figures["x_count"], figures["s_count"], constants)
     yield "reading_c", value
     yield "error_c", value - readout.corner_temperature()
     yield "resolution_c", readout.resolution_c(figures["s_count"], constants)
+    yield "reading_unrounded_c", readout.temperature_c(figures["x_unrounded"], figures["s_unrounded"], constants)
 
 
 def reading_pair(figures, constants, done, early, late):
@@ -48,7 +52,8 @@ def steps(figures, constants):
 
 
 BENCHES = {
-    "reading": (reading, ("done_seen", "timeout_seen", "x_count", "s_count")),
+    "reading": (reading, ("done_seen", "timeout_seen", "z_count", "x_count", "s_count", "n_offset",
+                          "x_unrounded", "s_unrounded", "window_failures")),
     "supply": (supply, ("done_high", "timeout_seen", "x_low", "s_low", "x_high", "s_high")),
     "first": (first, ("done_late", "timeout_seen", "x_first", "s_first", "x_late", "s_late")),
     "steps": (steps, tuple(f"x_step_{index}" for index in range(1, 51))),

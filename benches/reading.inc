@@ -46,17 +46,46 @@ meas tran t_release find time when v(xmacro.xana.ramp_rst_b)=half fall=3
 meas tran t_cross find time when v(xmacro.xana.xtime.tinp)=half rise=3
 let s_cross_us = (t_cross - t_release) * 1e6
 
-* offset injection in stage delays, from the Z window and the mean stage delay in S
-meas tran z_release find time when v(xmacro.xana.ramp_rst_b)=half fall=1
-meas tran z_open when v(xmacro.xana.xtime.window)=half rise=1 from=$&z_release
-meas tran z_close when v(xmacro.xana.xtime.window)=half fall=1 from=$&z_open
-meas tran z_first when v(xmacro.xana.xtime.p0)=half rise=1 from=$&z_open
+* mean stage delay from 50 periods of p0 in the S window
+let s_open = -1
+let s_p0_a = -1
+let s_p0_b = -1
 meas tran s_open when v(xmacro.xana.xtime.window)=half rise=1 from=$&t_release
 meas tran s_p0_a when v(xmacro.xana.xtime.p0)=half rise=2 from=$&s_open
 meas tran s_p0_b when v(xmacro.xana.xtime.p0)=half rise=52 from=$&s_open
 let tau = (s_p0_b - s_p0_a) / 500
 let tau_ns = tau * 1e9
-let n_offset = 1 + (z_close - z_open - (z_first - z_open)) / tau
+
+* window of each conversion in stage delays
+* Falling comparator outputs pulse the window at every track, so each search
+* starts at that conversion's ramp release.
+let failures = (s_open lt t_release) + (s_p0_b le s_p0_a)
+foreach conv 1 2 3
+  let w_release = -1
+  let w_open = -1
+  let w_close = -1
+  let w_first = -1
+  let w_tinp = -1
+  let w_tinn = -1
+  meas tran w_release when v(xmacro.xana.ramp_rst_b)=half fall=$conv
+  meas tran w_open when v(xmacro.xana.xtime.window)=half rise=1 from=$&w_release
+  meas tran w_close when v(xmacro.xana.xtime.window)=half fall=1 from=$&w_open
+  meas tran w_first when v(xmacro.xana.xtime.p0)=half rise=1 from=$&w_open
+  meas tran w_tinp when v(xmacro.xana.xtime.tinp)=half rise=1 from=$&w_release
+  meas tran w_tinn when v(xmacro.xana.xtime.tinn)=half rise=1 from=$&w_release
+  let failures = failures + (w_release lt 0) + (w_open lt w_release) + (w_close lt w_open)
+  let failures = failures + (w_first lt w_open) + (w_tinp lt w_release) + (w_tinn lt w_release)
+  let width_$conv = (w_close - w_open) / tau
+  let first_$conv = (w_first - w_open) / tau
+  let late_p_$conv = w_tinp gt w_tinn
+end
+
+* offset injection N and the unrounded counts of X and S
+* X is positive when vp lies above vn, so its comparator fires last.
+let n_offset = 1 + width_1 - first_1
+let x_sign = 2 * late_p_2 - 1
+let x_unrounded = x_sign * (width_2 - width_1)
+let s_unrounded = width_3 - width_1
 
 echo "done_seen = $&done_seen"
 echo "timeout_seen = $&timeout_seen"
@@ -67,6 +96,9 @@ echo "s_count = $&s_count"
 echo "s_cross_us = $&s_cross_us"
 echo "tau_ns = $&tau_ns"
 echo "n_offset = $&n_offset"
+echo "x_unrounded = $&x_unrounded"
+echo "s_unrounded = $&s_unrounded"
+echo "window_failures = $&failures"
 rusage all
 .endc
 .end

@@ -54,6 +54,18 @@ def ratio_mu(x_count, s_count):
     return (s_count + x_count) / (2.0 * s_count)
 
 
+def check_offset_count(z_count, n_offset):
+    """Fail unless the logic's Z equals floor(N) measured from the waveforms.
+
+    A counter that saw two edges on every rise of p0 would still give the
+    right mu, so the count of the offset alone is checked.
+    """
+    if not 1.0 <= n_offset < 100.0:
+        raise ReadoutError(f"offset injection N = {n_offset} is out of range")
+    if int(z_count) != math.floor(n_offset):
+        raise ReadoutError(f"Z = {z_count:g} but floor(N) = {math.floor(n_offset)} (N = {n_offset:.3f})")
+
+
 def temperature_c(x_count, s_count, constants):
     """T = A mu + B."""
     return constants["a_c"] * ratio_mu(x_count, s_count) + constants["b_c"]
