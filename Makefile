@@ -10,19 +10,14 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
 all: netlist kit logic gates bench
 
-RTL := rtl/count_decode.sv rtl/sequencer.sv rtl/begonia_logic.sv
+RTL := rtl/period_counter.sv rtl/count_decode.sv rtl/sequencer.sv rtl/begonia_logic.sv
 
-logic: build/rtl/begonia_logic.vvp build/rtl/step_index.vvp
+logic: build/rtl/begonia_logic.vvp
 
 # compile the logic for d_cosim in ngspice
 build/rtl/begonia_logic.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
-
-# bench counter of the steps deck
-build/rtl/step_index.vvp: benches/step_index.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
 
 netlist: $(NETLISTS)
 

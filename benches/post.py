@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Post scripts: counts printed by a deck to degrees."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -11,6 +12,12 @@ import readout  # noqa: E402
 def reading(figures, constants):
     if figures["done_seen"] != 1 or figures["timeout_seen"] != 0:
         raise readout.ReadoutError("the reading did not complete")
+
+    # Z must be floor(N) from the waveforms. A period counter that sees each p0
+    # rise twice, or misses one, still leaves mu and the reading in place.
+    if figures["z_count"] != math.floor(figures["n_offset"]):
+        raise readout.ReadoutError(
+            f"Z is {figures['z_count']:g} against N = {figures['n_offset']:.3f} from the waveforms")
     value = readout.temperature_c(figures["x_count"], figures["s_count"], constants)
     yield "reading_c", value
     yield "error_c", value - readout.corner_temperature()
@@ -48,7 +55,7 @@ def steps(figures, constants):
 
 
 BENCHES = {
-    "reading": (reading, ("done_seen", "timeout_seen", "x_count", "s_count")),
+    "reading": (reading, ("done_seen", "timeout_seen", "z_count", "x_count", "s_count", "n_offset")),
     "supply": (supply, ("done_high", "timeout_seen", "x_low", "s_low", "x_high", "s_high")),
     "first": (first, ("done_late", "timeout_seen", "x_first", "s_first", "x_late", "s_late")),
     "steps": (steps, tuple(f"x_step_{index}" for index in range(1, 51))),

@@ -4,7 +4,6 @@ begonia-therm standby current and energy a reading
 .include $ROOT/benches/options.inc
 .include $ROOT/spice/control_buffers.sp
 .include $ROOT/spice/time_path.sp
-.include $ROOT/spice/ring_readout.sp
 .include $ROOT/spice/sensor_analog.sp
 .include $ROOT/spice/begonia_macro.sp
 .include $ROOT/build/logic/begonia_logic.spice

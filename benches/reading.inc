@@ -8,7 +8,7 @@ xmacro clk en lo trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 
 
 .control
 save v(vdd) v(done) v(timed_out) v(xmacro.xana.xtime.tinp) v(xmacro.xana.ramp_rst_b)
-+ v(xmacro.xana.xtime.window) v(xmacro.xana.xtime.p0)
++ v(xmacro.xana.xtime.window) v(xmacro.p0)
 + v(x12) v(x11) v(x10) v(x9) v(x8) v(x7) v(x6) v(x5) v(x4) v(x3) v(x2) v(x1) v(x0)
 + v(s11) v(s10) v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
 + v(z11) v(z10) v(z9) v(z8) v(z7) v(z6) v(z5) v(z4) v(z3) v(z2) v(z1) v(z0)
@@ -50,10 +50,10 @@ let s_cross_us = (t_cross - t_release) * 1e6
 meas tran z_release find time when v(xmacro.xana.ramp_rst_b)=half fall=1
 meas tran z_open when v(xmacro.xana.xtime.window)=half rise=1 from=$&z_release
 meas tran z_close when v(xmacro.xana.xtime.window)=half fall=1 from=$&z_open
-meas tran z_first when v(xmacro.xana.xtime.p0)=half rise=1 from=$&z_open
+meas tran z_first when v(xmacro.p0)=half rise=1 from=$&z_open
 meas tran s_open when v(xmacro.xana.xtime.window)=half rise=1 from=$&t_release
-meas tran s_p0_a when v(xmacro.xana.xtime.p0)=half rise=2 from=$&s_open
-meas tran s_p0_b when v(xmacro.xana.xtime.p0)=half rise=52 from=$&s_open
+meas tran s_p0_a when v(xmacro.p0)=half rise=2 from=$&s_open
+meas tran s_p0_b when v(xmacro.p0)=half rise=52 from=$&s_open
 let tau = (s_p0_b - s_p0_a) / 500
 let tau_ns = tau * 1e9
 let n_offset = 1 + (z_close - z_open - (z_first - z_open)) / tau

@@ -8,7 +8,6 @@ module begonia_logic (
     input  logic [6:0]         trim_in,
     input  logic               cal,
     input  logic [15:0]        expected,
-    input  logic [7:0]         period,
     input  logic [4:0]         phase,
     input  logic               tinp,
     input  logic               tinn,
@@ -26,13 +25,13 @@ module begonia_logic (
     output logic               zero,
     output logic               mode_x,
     output logic               mode_s,
-    output logic               ring_rst,
-    output logic               read
+    output logic               ring_rst
 );
 
     logic        gated_clk;
     logic [1:0]  wake_sync;
     logic        rst_n;
+    logic [7:0]  periods;
     logic [11:0] decoded_count;
     logic        decoded_valid;
 
@@ -48,9 +47,17 @@ module begonia_logic (
     assign rst_n = en & wake_sync[1];
     assign pd    = ~rst_n;
 
-    // decode the gated taps and period count
+    // Count p0 rises on the tap itself. The counter is read only after the
+    // window has closed and the ring has stopped, so it needs no synchronizer.
+    period_counter period_counter (
+        .p0      (phase[0]),
+        .clear   (ring_rst),
+        .periods (periods)
+    );
+
+    // decode the taps and the period count
     count_decode count_decode (
-        .period (period),
+        .period (periods),
         .phase  (phase),
         .count  (decoded_count),
         .valid  (decoded_valid)
@@ -71,7 +78,6 @@ module begonia_logic (
         .mode_x        (mode_x),
         .mode_s        (mode_s),
         .ring_rst      (ring_rst),
-        .read          (read),
         .x             (x),
         .s             (s),
         .z             (z),

@@ -20,7 +20,6 @@ module sequencer #(
     output logic               mode_x,
     output logic               mode_s,
     output logic               ring_rst,
-    output logic               read,
     output logic signed [12:0] x,
     output logic        [11:0] s,
     output logic        [11:0] z,
@@ -36,7 +35,6 @@ module sequencer #(
     logic [6:0]  cycles;
     logic [1:0]  tinp_sync, tinn_sync;
     logic [2:0]  start_sync;
-    logic        both_high;
     logic        both_risen;
     logic        timeout;
     logic        capture;
@@ -58,7 +56,6 @@ module sequencer #(
             start_sync <= {start_sync[1:0], start};
         end
 
-    assign both_high   = tinp_sync[0] & tinn_sync[0];
     assign both_risen  = tinp_sync[1] & tinn_sync[1];
     assign start_pulse = start_sync[1] & ~start_sync[2];
     assign timeout     = (cycles == TIMEOUT_CYCLES - 1);
@@ -132,10 +129,6 @@ module sequencer #(
     // RAMP, so that they are in reset before the comparator outputs fall at
     // the next track and the ring sits on its keepers until the window opens.
     assign ring_rst = ramp_rst;
-
-    // Open the tap gates as soon as the first synchronizer stage has both
-    // outputs high, at least one cycle ahead of the capture.
-    assign read = ~ramp_rst & both_high;
 
     // capture the count and the sign before the ring is reset
     always_ff @(posedge clk or negedge rst_n)

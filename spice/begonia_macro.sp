@@ -11,15 +11,15 @@
 * expected[15:0] is tied low while the trim search is not built
 xlogic clk en start trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 cal
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ r7 r6 r5 r4 r3 r2 r1 r0 t4 t3 t2 t1 t0 tinp tinn sign
++ p4 p3 p2 p1 p0 tinp tinn sign
 + x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 + s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
 + z11 z10 z9 z8 z7 z6 z5 z4 z3 z2 z1 z0
 + done trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_done timed_out
-+ pd track ramp_rst zero mode_x mode_s ring_rst read vdd vss begonia_logic
++ pd track ramp_rst zero mode_x mode_s ring_rst vdd vss begonia_logic
 
-xana pd track ramp_rst zero mode_x mode_s ring_rst read
+xana pd track ramp_rst zero mode_x mode_s ring_rst
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ tinp tinn sign r7 r6 r5 r4 r3 r2 r1 r0 t4 t3 t2 t1 t0 vdd vss sensor_analog
++ tinp tinn sign p4 p3 p2 p1 p0 vdd vss sensor_analog
 
 .ends begonia_macro

@@ -1,5 +1,8 @@
 * Ring period counter and tap read gates
 
+* Only time_tb still places this readout. The chain's period counter is in the
+* logic, and the taps go to the logic directly.
+
 * kit cells with the junctions and wiring of their layouts
 .include $ROOT/build/kit/readout_cells.spice
 

@@ -1,8 +1,8 @@
 * begonia-therm analog top
 
-.subckt sensor_analog pd track ramp_rst zero mode_x mode_s ring_rst read
+.subckt sensor_analog pd track ramp_rst zero mode_x mode_s ring_rst
 + trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ tinp tinn sign r7 r6 r5 r4 r3 r2 r1 r0 t4 t3 t2 t1 t0 vdd vss
++ tinp tinn sign p4 p3 p2 p1 p0 vdd vss
 
 xbuf pd track ramp_rst zero mode_x mode_s ring_rst trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + pd_b track_b ramp_rst_b zero_b mode_x_b mode_s_b ring_rst_b
@@ -14,8 +14,8 @@ xamp  pd_b ib_amp sense_b sense_a pg vdd vss ptat_amp
 xfe   pd_b pg sense_a sense_b trim6_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
 +     mode_x_b mode_s_b vp vn vdd vss frontend
 
-* read only opens the kit tap gates in time_path and takes no buffer
-xtime pd_b track_b ramp_rst_b zero_b ring_rst_b read ib_ramp ib_cmpp ib_cmpn ib_ring vp vn
-+ tinp tinn sign r7 r6 r5 r4 r3 r2 r1 r0 t4 t3 t2 t1 t0 vdd vss time_path
+* time path and ring taps
+xtime pd_b track_b ramp_rst_b zero_b ring_rst_b ib_ramp ib_cmpp ib_cmpn ib_ring vp vn
++ tinp tinn sign p4 p3 p2 p1 p0 vdd vss time_path
 
 .ends sensor_analog

@@ -3,18 +3,19 @@
 
 module count_decode_tb;
 
-    localparam real CLK_PERIOD  = 250.0;
-    localparam int  LAST_COUNT  = 2000;
-    localparam real TCOM        = 15.0;
-    localparam real GATE_DELAY  = 2.0;
-    localparam int  DONE_CYCLES = 2000;
+    localparam real CLK_PERIOD   = 250.0;
+    localparam int  LAST_COUNT   = 2000;
+    localparam real TAU          = 2.0;
+    localparam real TCOM         = 15.0;
+    localparam real TAP_DELAY    = 2.0;
+    localparam int  DONE_CYCLES  = 2000;
+    localparam int  MAX_FAILURES = 20;
 
     localparam logic [4:0] RESET_PHASE = 5'b01010;
 
     logic               clk = 1'b0;
     logic               en;
     logic               start = 1'b0;
-    logic [7:0]         period;
     logic [4:0]         phase;
     logic               tinp = 1'b0;
     logic               tinn = 1'b0;
@@ -33,7 +34,6 @@ module count_decode_tb;
     logic               mode_x;
     logic               mode_s;
     logic               ring_rst;
-    logic               read;
 
     begonia_logic dut (
         .clk       (clk),
@@ -42,7 +42,6 @@ module count_decode_tb;
         .trim_in   (7'd64),
         .cal       (1'b0),
         .expected  (16'd0),
-        .period    (period),
         .phase     (phase),
         .tinp      (tinp),
         .tinn      (tinn),
@@ -60,8 +59,7 @@ module count_decode_tb;
         .zero      (zero),
         .mode_x    (mode_x),
         .mode_s    (mode_s),
-        .ring_rst  (ring_rst),
-        .read      (read)
+        .ring_rst  (ring_rst)
     );
 
     always #(CLK_PERIOD / 2) clk = ~clk;
@@ -72,12 +70,10 @@ module count_decode_tb;
     bit         plan_fires    [3];
     bit         plan_forced   [3];
     logic [4:0] plan_phase    [3];
-    logic [7:0] plan_period   [3];
     real        plan_delay;
 
-    // ring, counter and time comparator stand-in
+    // ring and time comparator stand-in
     logic [4:0] taps = RESET_PHASE;
-    logic [7:0] rises = '0;
     logic       window = 1'b0;
     logic       decision = 1'b0;
 
@@ -86,37 +82,36 @@ module count_decode_tb;
     int readings = 0;
 
     // Step the ring one stage delay. The stage whose node equals its driver
-    // is the one about to switch, and p0 rising advances the period count.
-    task automatic ring_step(inout logic [4:0] nodes, inout logic [7:0] count);
+    // is the one about to switch.
+    task automatic ring_step(inout logic [4:0] nodes);
         for (int stage = 0; stage < 5; stage++)
             if (nodes[stage] == nodes[(stage + 4) % 5]) begin
-                if (stage == 0 && !nodes[0])
-                    count = count + 8'd1;
                 nodes[stage] = ~nodes[stage];
                 return;
             end
     endtask
 
-    // ring state after every count, stepped once from reset
-    logic [4:0] phase_after  [LAST_COUNT + 1];
-    logic [7:0] period_after [LAST_COUNT + 1];
+    // ring state after every count and the counts at which p0 moves
+    logic [4:0] phase_after [LAST_COUNT + 1];
+    int         p0_steps    [LAST_COUNT + 1];
+    int         p0_moves = 0;
 
     initial begin
         logic [4:0] nodes;
-        logic [7:0] count;
         nodes = RESET_PHASE;
-        count = '0;
         for (int transitions = 0; transitions <= LAST_COUNT; transitions++) begin
-            phase_after[transitions]  = nodes;
-            period_after[transitions] = count;
-            ring_step(nodes, count);
+            phase_after[transitions] = nodes;
+            if (transitions > 0 && nodes[0] != phase_after[transitions - 1][0]) begin
+                p0_steps[p0_moves] = transitions;
+                p0_moves++;
+            end
+            ring_step(nodes);
         end
     end
 
     // hold the ring and the decision in reset with ring_rst
     always @(posedge ring_rst) begin
         taps     = RESET_PHASE;
-        rises    = '0;
         decision = 1'b0;
     end
 
@@ -126,55 +121,73 @@ module count_decode_tb;
         tinn = 1'b0;
     end
 
-    // tap gates beside the ring
-    assign #(GATE_DELAY) period = (read && !window) ? rises : '0;
-    assign #(GATE_DELAY) phase  = (read && !window) ? taps  : '0;
-    assign sign = ring_rst ? 1'b0 : decision;
+    assign phase = taps;
+    assign sign  = ring_rst ? 1'b0 : decision;
 
-    // run one conversion each time the ramp is released
+    // Run one conversion each time the ramp is released. Only p0 moves while
+    // the window is open, and the held taps resolve once it has closed.
     initial forever begin
-        int         index;
-        logic [4:0] nodes;
-        logic [7:0] count;
+        int  index;
+        int  transitions;
+        int  last;
+        real second_edge;
 
         @(negedge ring_rst);
         index = zero ? 0 : mode_x ? 1 : 2;
         if (plan_fires[index]) begin
+            transitions = plan_count[index];
+            second_edge = transitions * TAU - TCOM;
+            if (second_edge < 3.0 + index)
+                second_edge = 3.0 + index;
             #(plan_delay);
             window = 1'b1;
             if (plan_positive[index]) tinp = 1'b1;
             else                      tinn = 1'b1;
-            #(3.0 + index);
-            tinp = 1'b1;
-            tinn = 1'b1;
-            decision = plan_positive[index];
-            #(TCOM);
-            if (plan_forced[index]) begin
-                nodes = plan_phase[index];
-                count = plan_period[index];
-            end else begin
-                nodes = phase_after[plan_count[index]];
-                count = period_after[plan_count[index]];
-            end
-            taps   = nodes;
-            rises  = count;
+            fork
+                begin
+                    #(second_edge);
+                    tinp = 1'b1;
+                    tinn = 1'b1;
+                    decision = plan_positive[index];
+                end
+                begin
+                    last = 0;
+                    for (int toggle = 0; toggle < p0_moves && p0_steps[toggle] <= transitions; toggle++) begin
+                        #((p0_steps[toggle] - last) * TAU);
+                        taps[0] = phase_after[p0_steps[toggle]][0];
+                        last = p0_steps[toggle];
+                    end
+                    #((transitions - last) * TAU);
+                end
+            join
             window = 1'b0;
+            #(TAP_DELAY);
+            taps = plan_forced[index] ? plan_phase[index] : phase_after[transitions];
         end
     end
 
+    task automatic finish_bench;
+        $display("count_decode_tb: %0d readings, %0d checks, %0d failures", readings, checks, failures);
+        if (failures == 0) $display("count_decode_tb: PASS");
+        else               $display("count_decode_tb: FAIL");
+        $finish;
+    endtask
+
+    // Stop at the twentieth failure, because a planted fault would otherwise
+    // run the whole sweep.
     task automatic check(input bit good, input string what);
         checks++;
         if (!good) begin
             failures++;
-            if (failures <= 20)
-                $display("count_decode_tb: FAIL %s at %0t", what, $time);
+            $display("count_decode_tb: FAIL %s at %0t", what, $time);
+            if (failures >= MAX_FAILURES)
+                finish_bench();
         end
     endtask
 
     // sequencing rules checked on every edge
     always @(posedge clk) if (en) begin
         check(ring_rst === ramp_rst, "ring_rst differs from ramp_rst");
-        check(!(read && ring_rst), "read high while the ring is reset");
     end
 
     logic done_last = 1'b0;
@@ -211,9 +224,7 @@ module count_decode_tb;
             begin
                 repeat (DONE_CYCLES) @(posedge clk);
                 check(1'b0, "no done");
-                $display("count_decode_tb: %0d readings, %0d checks, %0d failures", readings, checks, failures);
-                $display("count_decode_tb: FAIL");
-                $finish;
+                finish_bench();
             end
         join_any
         disable fork;
@@ -232,13 +243,11 @@ module count_decode_tb;
 
     function automatic bit phase_known(input logic [4:0] pattern);
         logic [4:0] nodes;
-        logic [7:0] count;
         nodes = RESET_PHASE;
-        count = '0;
         for (int state = 0; state < 10; state++) begin
             if (nodes == pattern)
                 return 1'b1;
-            ring_step(nodes, count);
+            ring_step(nodes);
         end
         return 1'b0;
     endfunction
@@ -254,12 +263,19 @@ module count_decode_tb;
         for (int index = 0; index < 3; index++)
             plan_conversion(index, 4, 1'b1);
 
-        // sweep every count through Z, X and S
+        // Sweep every count through the counter and the decoder. Each count
+        // goes to Z, X and S in turn, and the other two take short counts,
+        // because every ring period costs the bench two p0 events.
         $display("count_decode_tb: sweeping counts 0 to %0d", LAST_COUNT);
         for (int count = 0; count <= LAST_COUNT; count++) begin
-            z_count  = count;
-            x_count  = (count * 37 + 11) % (LAST_COUNT + 1);
-            s_count  = LAST_COUNT - count;
+            z_count  = count % 11;
+            x_count  = (count * 7) % 97;
+            s_count  = 40 + (count * 13) % 101;
+            case (count % 3)
+                0:       z_count = count;
+                1:       x_count = count;
+                default: s_count = count;
+            endcase
             positive = count[0];
             plan_conversion(0, z_count, count[1]);
             plan_conversion(1, x_count, positive);
@@ -280,19 +296,18 @@ module count_decode_tb;
                 plan_conversion(2, 900, 1'b1);
                 plan_forced[2] = 1'b1;
                 plan_phase[2]  = 5'(pattern);
-                plan_period[2] = 8'(pattern * 7 + 90);
                 take_reading(1'b0);
                 check(timed_out === 1'b1, $sformatf("tap pattern %05b not flagged", pattern));
             end
         check(invalid == 22, $sformatf("%0d invalid patterns, expected 22", invalid));
 
-        // flag a state past k with no period counted
+        // Flag a state past k with no period counted. Setting a state with p0
+        // high would clock the counter, so only states 6 to 9 can show it.
         $display("count_decode_tb: missed period count");
-        for (int transitions = 1; transitions < 10; transitions++) begin
-            plan_conversion(2, 900, 1'b1);
+        for (int transitions = 6; transitions < 10; transitions++) begin
+            plan_conversion(2, 0, 1'b1);
             plan_forced[2] = 1'b1;
             plan_phase[2]  = phase_after[transitions];
-            plan_period[2] = '0;
             take_reading(1'b0);
             check(timed_out === 1'b1, $sformatf("state %0d with no period not flagged", transitions));
         end
@@ -309,10 +324,7 @@ module count_decode_tb;
         check(timed_out === 1'b1, "time-out not flagged");
         plan_fires[1] = 1'b1;
 
-        $display("count_decode_tb: %0d readings, %0d checks, %0d failures", readings, checks, failures);
-        if (failures == 0) $display("count_decode_tb: PASS");
-        else               $display("count_decode_tb: FAIL");
-        $finish;
+        finish_bench();
     end
 
 endmodule

@@ -8,11 +8,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "count_decode_tb.sv"
-RTL = [ROOT / "rtl" / name for name in ("count_decode.sv", "sequencer.sv", "begonia_logic.sv")]
+RTL = [ROOT / "rtl" / name for name in ("period_counter.sv", "count_decode.sv", "sequencer.sv", "begonia_logic.sv")]
 MAPPED_SPICE = ROOT / "build" / "logic" / "begonia_logic.spice"
 
-# 2001 swept counts, 22 invalid patterns, 9 missed period counts, a good reading and a time-out
-READINGS = 2034
+# 2001 swept counts, 22 invalid patterns, 4 missed period counts, a good reading and a time-out
+READINGS = 2029
 SUMMARY = re.compile(r"^count_decode_tb: (\S+) readings, (\S+) checks, (\S+) failures$", re.MULTILINE)
 POWER_PINS = {"VGND", "VNB", "VPB", "VPWR"}
 
@@ -151,12 +151,12 @@ def test_rtl_bench_passes(tmp_path):
         ("count_decode.sv", "5'b00101: ring_state = 4'd4;", "5'b10101: ring_state = 4'd4;"),
         # ring reset one cycle before the capture
         ("sequencer.sv", "assign ring_rst = ramp_rst;", "assign ring_rst = ramp_rst | both_risen;"),
-        # tap gates opened only after the capture
-        ("sequencer.sv", "assign read = ~ramp_rst & both_high;", "assign read = (state == READ);"),
+        # period counter cleared only while the logic is in reset
+        ("begonia_logic.sv", ".clear   (ring_rst),", ".clear   (~rst_n),"),
         # sign taken after the time comparator is reset
         ("sequencer.sv", "            sign_held <= sign;", "            sign_held <= 1'b0;"),
     ],
-    ids=["decode-table", "early-reset", "late-read", "lost-sign"],
+    ids=["decode-table", "early-reset", "uncleared-counter", "lost-sign"],
 )
 def test_bench_sees_planted_fault(tmp_path, source, old, new):
     sources = [mutated(path, old, new, tmp_path) if path.name == source else path for path in RTL]

@@ -29,3 +29,15 @@ def test_incomplete_reading_fails():
     figures = {"done_late": 0, "timeout_seen": 0, "x_first": 1, "s_first": 10, "x_late": 1, "s_late": 10}
     with pytest.raises(readout.ReadoutError):
         dict(post.first(figures, CONSTANTS))
+
+
+def test_reading_z_must_match_n(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    figures = {"done_seen": 1, "timeout_seen": 0, "z_count": 4, "x_count": 200, "s_count": 1000, "n_offset": 4.25}
+    assert dict(post.reading(figures, CONSTANTS))["error_c"] == pytest.approx(60.0, abs=1e-9)
+    # every p0 rise counted twice doubles the counts and leaves mu alone
+    doubled = {**figures, "z_count": 8, "x_count": 400, "s_count": 2000}
+    with pytest.raises(readout.ReadoutError, match="against N"):
+        dict(post.reading(doubled, CONSTANTS))
+    with pytest.raises(readout.ReadoutError, match="against N"):
+        dict(post.reading({**figures, "z_count": 3}, CONSTANTS))

@@ -18,8 +18,8 @@ The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `
             | (SV)  |      +----------+     |  Q1:Q8, Qv, R1, R2, 7-bit DAC | vn  | vtc_comp |----->|       |
             |       |-trim, mode, track ----------------------------------->+---->+----------+ tinn +-------+
             |       |-ramp_rst--> vtc_ramp (MIM) --ramp--> both vtc_comp            |  |
-            |       |               tinp, tinn -> ctoi --window--> gro --p[4:0]--> ring_readout (kit cells)
-            +-------+<------------------------------ read ------------------------- r[7:0], t[4:0] --+
+            |       |               tinp, tinn -> ctoi --window--> gro --p[4:0]--+
+            +-------+<----------------------------------------------------------------+
 ```
 
 ## Blocks
@@ -34,11 +34,26 @@ The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `
 | tcomp | xschem/tcomp.sch | Time comparator that stores which comparator fired first |
 | ctoi | xschem/ctoi.sch | Constant time-offset injection from replicas of the ring's stages |
 | gro | xschem/gro.sch | Five-stage current-starved ring, gated by the window, with keepers that hold its phase and a Schmitt tap on every node |
-| ring_readout | spice/ring_readout.sp | Eight-bit ripple counter of p0 rises and the gates that show it and the taps only after the window, in kit cells extracted from the kit's layouts |
 | sensor_analog, time_path, control_buffers | spice/ | Hand-written levels above the leaves |
-| logic | rtl/ | Sequencer and the phase decoder, in SystemVerilog |
+| logic | rtl/ | Sequencer, period counter and phase decoder, in SystemVerilog |
+| ring_readout | spice/ring_readout.sp | Kit-cell period counter and tap gates, used only by `time_tb` |
 
 The trim search, the real-number model, the drawn front end, the OpenROAD flow and the tester procedure are not built yet. They are listed in `signoff/pending`.
+
+## Logic
+
+The logic counts the ring's periods itself. An 8-bit counter is clocked by the rising edge of tap p0 and cleared asynchronously while ring_rst is high. At the clk edge that first sees both comparator outputs risen, the phase decoder turns the count and the five taps into a count of stage delays, and that value is captured before ring_rst rises. The taps of stages 2 to 5 are held while the window is open, so p0 is the only tap that switches while the ring runs. The counter is read only after the ring has stopped, so its clock domain needs no synchronizer.
+
+In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`). Every logic input, p0 among them, passes one adc_bridge with a single threshold at vdd/2. A bridge with a band between its thresholds would show each p0 rise as two rising edges and double every count, so the reading bench fails when Z differs from floor(N) taken from the waveforms.
+
+| Signal | Direction at the logic | Description |
+|---|---|---|
+| phase[4:0] | input | Ring taps p4 to p0, of which phase[0] also clocks the period counter |
+| tinp, tinn, sign | input | Comparator outputs and the time comparator's decision |
+| pd | output | Powers the analog blocks down while the logic is in reset |
+| track, ramp_rst, zero, mode_x, mode_s | output | Conversion controls |
+| ring_rst | output | Holds the ring, the time comparator and the period counter in reset outside the ramp |
+| trim[6:0] | output | Trim code to the DAC |
 
 ## Macro ports
 
@@ -126,7 +141,7 @@ Run the project's tests and every sign-off configuration, as CI does:
 make check
 ```
 
-`make` alone builds the netlists of the leaf schematics, the period counter's kit cells extracted from the kit's layouts by Magic, the logic for d_cosim and the logic mapped to sky130_fd_sc_hd for the power bench, all under `build/`. `python3 scripts/fit_constants.py` reruns the typical readings and writes `benches/constants.json`.
+`make` alone builds the netlists of the leaf schematics, the kit cells of `time_tb`'s readout extracted from the kit's layouts by Magic, the logic for d_cosim and the logic mapped to sky130_fd_sc_hd for the power bench, all under `build/`. `python3 scripts/fit_constants.py` reruns the typical readings and writes `benches/constants.json`.
 
 ## Benches
 
