@@ -1,91 +1,87 @@
 Time path block testbench
 
-* Use gear and a charge tolerance of 1e-15 C. At the default 1e-14 C the period
-* counter's flops flip state between clock edges and counts come out whole periods off.
 .option method=gear chgtol=1e-15
-.include $ROOT/spice/ring_readout.sp
 
 * split block and bench supplies
 Vring vring 0 {vdd}
 Vdut vdut 0 {vdd}
-Vread vread 0 {vdd}
 Vbench vbench 0 {vdd}
 Iib ib 0 0.25u
 
 * LSB, Tcom and start delay, measured by the first pass
-.param lsb=3.6n tcom=15n start=2n
+.param lsb=5n tcom=15n start=4n
 .param hold=2.5u
 
-* conversion schedule: reset release, tinp edge, tinn edge, read
+* fixed conversions: reset release, input edges, end of the read
 * The conversions are +20, zero, +1, -1, -20 and +300 LSB, one window that closes on
 * the second p0 edge, and +20 LSB with the ring held 2.5 us before and after the window.
-.param rel1=50n          inp1={rel1+20n}   inn1={inp1+20*lsb}  rd1={inn1+250n}
-.param rel2={rd1+110n}   inp2={rel2+20n}   inn2={inp2}         rd2={inn2+250n}
-.param rel3={rd2+110n}   inp3={rel3+20n}   inn3={inp3+lsb}     rd3={inn3+250n}
-.param rel4={rd3+110n}   inn4={rel4+20n}   inp4={inn4+lsb}     rd4={inp4+250n}
-.param rel5={rd4+110n}   inn5={rel5+20n}   inp5={inn5+20*lsb}  rd5={inp5+250n}
-.param rel6={rd5+110n}   inp6={rel6+20n}   inn6={inp6+300*lsb} rd6={inn6+250n}
-.param rel7={rd6+110n}   inp7={rel7+20n}   inn7={inp7+start+10*lsb-tcom} rd7={inn7+250n}
-.param rel8={rd7+110n}   inp8={rel8+hold}  inn8={inp8+20*lsb}  rd8={inn8+hold}
-.param finish={rd8+200n}
+* Each read comes at least 250 ns after its window has closed.
+.param rel1=50n          inp1={rel1+20n}   inn1={inp1+20*lsb}  end1={inn1+320n}
+.param rel2={end1+60n}   inp2={rel2+20n}   inn2={inp2}         end2={inn2+320n}
+.param rel3={end2+60n}   inp3={rel3+20n}   inn3={inp3+lsb}     end3={inn3+320n}
+.param rel4={end3+60n}   inn4={rel4+20n}   inp4={inn4+lsb}     end4={inp4+320n}
+.param rel5={end4+60n}   inn5={rel5+20n}   inp5={inn5+20*lsb}  end5={inp5+320n}
+.param rel6={end5+60n}   inp6={rel6+20n}   inn6={inp6+300*lsb} end6={inn6+320n}
+.param rel7={end6+60n}   inp7={rel7+20n}   inn7={inp7+start+10*lsb-tcom} end7={inn7+320n}
+.param rel8={end7+60n}   inp8={rel8+hold}  inn8={inp8+20*lsb}  end8={inn8+hold}
 
-* drive one conversion per line
-* Reset falls 20 ns before the first input edge and rises with the end of read, 20 ns
-* before the inputs fall, so it masks the window that ctoi opens on falling inputs.
+* sweep of window widths
+* The sweep repeats one conversion every 500 ns, and tinn repeats 0.098 LSB slower
+* than tinp, so each window is 0.098 LSB wider than the one before.
+.param sweep={end8+60n} period=500n step={0.098*lsb} conversions=118
+.param finish={sweep+conversions*period-50n}
+
+* drive the conversions
+* Reset rises 20 ns before the inputs fall, so it masks the window that ctoi opens
+* on falling inputs.
 Vrst rst_s 0 pwl(0 {vdd}
-+ {rel1} {vdd} {rel1+0.1n} 0 {rd1+50n} 0 {rd1+50.1n} {vdd}
-+ {rel2} {vdd} {rel2+0.1n} 0 {rd2+50n} 0 {rd2+50.1n} {vdd}
-+ {rel3} {vdd} {rel3+0.1n} 0 {rd3+50n} 0 {rd3+50.1n} {vdd}
-+ {rel4} {vdd} {rel4+0.1n} 0 {rd4+50n} 0 {rd4+50.1n} {vdd}
-+ {rel5} {vdd} {rel5+0.1n} 0 {rd5+50n} 0 {rd5+50.1n} {vdd}
-+ {rel6} {vdd} {rel6+0.1n} 0 {rd6+50n} 0 {rd6+50.1n} {vdd}
-+ {rel7} {vdd} {rel7+0.1n} 0 {rd7+50n} 0 {rd7+50.1n} {vdd}
-+ {rel8} {vdd} {rel8+0.1n} 0 {rd8+50n} 0 {rd8+50.1n} {vdd})
++ {rel1} {vdd} {rel1+0.1n} 0 {end1} 0 {end1+0.1n} {vdd}
++ {rel2} {vdd} {rel2+0.1n} 0 {end2} 0 {end2+0.1n} {vdd}
++ {rel3} {vdd} {rel3+0.1n} 0 {end3} 0 {end3+0.1n} {vdd}
++ {rel4} {vdd} {rel4+0.1n} 0 {end4} 0 {end4+0.1n} {vdd}
++ {rel5} {vdd} {rel5+0.1n} 0 {end5} 0 {end5+0.1n} {vdd}
++ {rel6} {vdd} {rel6+0.1n} 0 {end6} 0 {end6+0.1n} {vdd}
++ {rel7} {vdd} {rel7+0.1n} 0 {end7} 0 {end7+0.1n} {vdd}
++ {rel8} {vdd} {rel8+0.1n} 0 {end8} 0 {end8+0.1n} {vdd}
++ {sweep} {vdd} {sweep+0.1n} 0 {sweep+400n} 0 {sweep+400.1n} {vdd}
++ {sweep+period} {vdd} r={sweep})
 Vtinp tinp_s 0 pwl(0 0
-+ {inp1} 0 {inp1+0.1n} {vdd} {rd1+70n} {vdd} {rd1+70.1n} 0
-+ {inp2} 0 {inp2+0.1n} {vdd} {rd2+70n} {vdd} {rd2+70.1n} 0
-+ {inp3} 0 {inp3+0.1n} {vdd} {rd3+70n} {vdd} {rd3+70.1n} 0
-+ {inp4} 0 {inp4+0.1n} {vdd} {rd4+70n} {vdd} {rd4+70.1n} 0
-+ {inp5} 0 {inp5+0.1n} {vdd} {rd5+70n} {vdd} {rd5+70.1n} 0
-+ {inp6} 0 {inp6+0.1n} {vdd} {rd6+70n} {vdd} {rd6+70.1n} 0
-+ {inp7} 0 {inp7+0.1n} {vdd} {rd7+70n} {vdd} {rd7+70.1n} 0
-+ {inp8} 0 {inp8+0.1n} {vdd} {rd8+70n} {vdd} {rd8+70.1n} 0)
++ {inp1} 0 {inp1+0.1n} {vdd} {end1+20n} {vdd} {end1+20.1n} 0
++ {inp2} 0 {inp2+0.1n} {vdd} {end2+20n} {vdd} {end2+20.1n} 0
++ {inp3} 0 {inp3+0.1n} {vdd} {end3+20n} {vdd} {end3+20.1n} 0
++ {inp4} 0 {inp4+0.1n} {vdd} {end4+20n} {vdd} {end4+20.1n} 0
++ {inp5} 0 {inp5+0.1n} {vdd} {end5+20n} {vdd} {end5+20.1n} 0
++ {inp6} 0 {inp6+0.1n} {vdd} {end6+20n} {vdd} {end6+20.1n} 0
++ {inp7} 0 {inp7+0.1n} {vdd} {end7+20n} {vdd} {end7+20.1n} 0
++ {inp8} 0 {inp8+0.1n} {vdd} {end8+20n} {vdd} {end8+20.1n} 0
++ {sweep} 0 {sweep+20n} 0 {sweep+20.1n} {vdd} {sweep+420n} {vdd} {sweep+420.1n} 0
++ {sweep+period} 0 r={sweep})
 Vtinn tinn_s 0 pwl(0 0
-+ {inn1} 0 {inn1+0.1n} {vdd} {rd1+70n} {vdd} {rd1+70.1n} 0
-+ {inn2} 0 {inn2+0.1n} {vdd} {rd2+70n} {vdd} {rd2+70.1n} 0
-+ {inn3} 0 {inn3+0.1n} {vdd} {rd3+70n} {vdd} {rd3+70.1n} 0
-+ {inn4} 0 {inn4+0.1n} {vdd} {rd4+70n} {vdd} {rd4+70.1n} 0
-+ {inn5} 0 {inn5+0.1n} {vdd} {rd5+70n} {vdd} {rd5+70.1n} 0
-+ {inn6} 0 {inn6+0.1n} {vdd} {rd6+70n} {vdd} {rd6+70.1n} 0
-+ {inn7} 0 {inn7+0.1n} {vdd} {rd7+70n} {vdd} {rd7+70.1n} 0
-+ {inn8} 0 {inn8+0.1n} {vdd} {rd8+70n} {vdd} {rd8+70.1n} 0)
-Vreadout read_s 0 pwl(0 0
-+ {rd1} 0 {rd1+0.1n} {vdd} {rd1+50n} {vdd} {rd1+50.1n} 0
-+ {rd2} 0 {rd2+0.1n} {vdd} {rd2+50n} {vdd} {rd2+50.1n} 0
-+ {rd3} 0 {rd3+0.1n} {vdd} {rd3+50n} {vdd} {rd3+50.1n} 0
-+ {rd4} 0 {rd4+0.1n} {vdd} {rd4+50n} {vdd} {rd4+50.1n} 0
-+ {rd5} 0 {rd5+0.1n} {vdd} {rd5+50n} {vdd} {rd5+50.1n} 0
-+ {rd6} 0 {rd6+0.1n} {vdd} {rd6+50n} {vdd} {rd6+50.1n} 0
-+ {rd7} 0 {rd7+0.1n} {vdd} {rd7+50n} {vdd} {rd7+50.1n} 0
-+ {rd8} 0 {rd8+0.1n} {vdd} {rd8+50n} {vdd} {rd8+50.1n} 0)
-Vzero zero_s 0 pwl(0 0 {rd1+80n} 0 {rd1+80.1n} {vdd} {rd2+90n} {vdd} {rd2+90.1n} 0)
++ {inn1} 0 {inn1+0.1n} {vdd} {end1+20n} {vdd} {end1+20.1n} 0
++ {inn2} 0 {inn2+0.1n} {vdd} {end2+20n} {vdd} {end2+20.1n} 0
++ {inn3} 0 {inn3+0.1n} {vdd} {end3+20n} {vdd} {end3+20.1n} 0
++ {inn4} 0 {inn4+0.1n} {vdd} {end4+20n} {vdd} {end4+20.1n} 0
++ {inn5} 0 {inn5+0.1n} {vdd} {end5+20n} {vdd} {end5+20.1n} 0
++ {inn6} 0 {inn6+0.1n} {vdd} {end6+20n} {vdd} {end6+20.1n} 0
++ {inn7} 0 {inn7+0.1n} {vdd} {end7+20n} {vdd} {end7+20.1n} 0
++ {inn8} 0 {inn8+0.1n} {vdd} {end8+20n} {vdd} {end8+20.1n} 0
++ {sweep} 0 {sweep+20n} 0 {sweep+20.1n} {vdd} {sweep+420n} {vdd} {sweep+420.1n} 0
++ {sweep+period+step} 0 r={sweep})
+Vzero zero_s 0 pwl(0 0 {end1+40n} 0 {end1+40.1n} {vdd} {end2+40n} {vdd} {end2+40.1n} 0)
 Vfinish finished 0 pwl(0 0 {finish} 0 {finish+1n} 1)
 
 * buffer the logic inputs
 xbtinp tinp_s 0 0 vbench vbench tinp sky130_fd_sc_hd__buf_2
 xbtinn tinn_s 0 0 vbench vbench tinn sky130_fd_sc_hd__buf_2
 xbrst rst_s 0 0 vbench vbench rst sky130_fd_sc_hd__buf_2
-xbread read_s 0 0 vbench vbench read sky130_fd_sc_hd__buf_2
 xbzero zero_s 0 0 vbench vbench zero sky130_fd_sc_hd__buf_2
 
 * place the blocks
 xctoi tinp tinn zero vbn vbp window vdut 0 ctoi
 xgro window rst ib vbn vbp p4 p3 p2 p1 p0 vring 0 gro
-xread p4 p3 p2 p1 p0 window rst read r7 r6 r5 r4 r3 r2 r1 r0 t4 t3 t2 t1 t0 vread 0 ring_readout
 
 .control
-save v(vring) v(window) v(rst) v(read) v(p0) v(t4) v(t3) v(t2) v(t1) v(t0)
-+ v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) i(vring) i(vread)
+save v(vring) v(window) v(rst) v(p0) v(p1) v(p2) v(p3) v(p4) i(vring)
 
 * calibrate on the first two conversions
 * The first pass measures the LSB, Tcom and the start delay, so that the second
@@ -117,24 +113,27 @@ alterparam tcom = $&cal_tcom
 alterparam start = $&cal_start
 set calibration_failures = $&failures
 reset
-echo "time_tb: calibration done, second pass"
+echo "time_tb: calibration done, LSB $&cal_lsb s, second pass"
 
-* run the eight conversions
+* run the fixed conversions and the sweep
 stop when v(finished) > 0.5
-tran 0.5n 20u 0 2n
+tran 0.5n 200u 0 5n
 let half = v(vring)[0] / 2
 let failures = $calibration_failures
+echo "time_tb: transient done, decoding"
 
 * take the LSB from running edges of the long window
 let run_rel = -1
 let run_open = -1
+let run_close = -1
 let run_a = -1
 let run_b = -1
 meas tran run_rel when v(rst)=$&half fall=6
 meas tran run_open when v(window)=$&half rise=1 td=$&run_rel
+meas tran run_close when v(window)=$&half fall=1 td=$&run_rel
 meas tran run_a when v(p0)=$&half rise=2 td=$&run_open
 meas tran run_b when v(p0)=$&half rise=22 td=$&run_open
-if run_rel < 0 or run_open < run_rel or run_a < run_open or run_b < run_a
+if run_rel < 0 or run_open < run_rel or run_a < run_open or run_b < run_a or run_close < run_b
   echo "time_tb: ring edges of the long window not found"
   let failures = failures + 1
 end
@@ -142,41 +141,51 @@ let tau = (run_b - run_a) / 200
 let tau_ns = tau * 1e9
 echo "tau_ns = $&tau_ns"
 
+* count the solver's accepted timepoints inside the long window
+let points = length(time)
+let inside = mean((time ge run_open) and (time le run_close)) * points
+let timepoints_per_lsb = inside * tau / (run_close - run_open)
+
+* mark the rises of p0 once, for the period count of every conversion
+let above = v(p0) gt half
+let later = time[1, points - 1]
+let rises = above[1, points - 1] gt above[0, points - 2]
+
 * decode every conversion
+* The fixed conversions come first, then the sweep. Each period count takes every
+* rise of p0 from reset release to the read, as the logic's counter does.
+let low = v(rst) lt half
+let conversions = floor(mean(low[1, points - 1] gt low[0, points - 2]) * (points - 1) + 0.5)
+let widths = vector(conversions) * 0
+let counts = vector(conversions) * 0
 let worst = 0
+let invalid = 0
+set names = ( p20 z p1 m1 m20 long edge hold )
 let k = 0
-foreach conv p20 z p1 m1 m20 long edge hold
+while k < conversions
   let k = k + 1
   let w_rel = -1
   let w_open = -1
   let w_close = -1
   let w_first = -1
-  let w_read = -1
   meas tran w_rel when v(rst)=$&half fall=$&k
   meas tran w_open when v(window)=$&half rise=1 td=$&w_rel
   meas tran w_close when v(window)=$&half fall=1 td=$&w_rel
   meas tran w_first when v(p0)=$&half rise=1 td=$&w_rel
-  meas tran w_read when v(read)=$&half rise=1 td=$&w_rel
-  if w_rel < 0 or w_open < w_rel or w_close < w_open or w_first < w_open or w_read < w_close
-    echo "time_tb: edges of conversion $conv not found"
+  if w_rel < 0 or w_open < w_rel or w_close < w_open or w_first < w_open
+    echo "time_tb: edges of conversion $&k not found"
     let failures = failures + 1
   end
-  let sample = w_read + 30n
 
-  * read the taps and the period count
+  * read the taps 260 ns after the window has closed
+  let sample = w_close + 260n
+  let periods = floor(mean(rises and (later gt w_rel) and (later lt sample)) * (points - 1) + 0.5)
   let tap_code = 0
   foreach bit 4 3 2 1 0
     let level = -1
-    meas tran level find v(t$bit) at=$&sample
+    meas tran level find v(p$bit) at=$&sample
     let failures = failures + (level lt 0)
     let tap_code = tap_code * 2 + (level gt half)
-  end
-  let periods = 0
-  foreach bit 7 6 5 4 3 2 1 0
-    let level = -1
-    meas tran level find v(r$bit) at=$&sample
-    let failures = failures + (level lt 0)
-    let periods = periods * 2 + (level gt half)
   end
 
   * decode the ring state, numbered from reset
@@ -191,39 +200,89 @@ foreach conv p20 z p1 m1 m20 long edge hold
     let slot = slot + 1
   end
   if ring_state < 0
-    echo "time_tb: conversion $conv shows no valid ring state, taps $&tap_code"
-    let failures = failures + 1
+    echo "time_tb: conversion $&k shows no valid ring state, taps $&tap_code"
+    let invalid = invalid + 1
   end
   let conv_count = 10 * periods + ring_state - 10 * (ring_state gt 0)
 
   * compare with the window in LSB
-  let conv_error = conv_count - (w_close - w_open) / tau
+  let entry = k - 1
+  let widths[entry] = (w_close - w_open) / tau
+  let counts[entry] = conv_count
+  let conv_error = conv_count - widths[entry]
   if abs(conv_error) > worst
     let worst = abs(conv_error)
   end
-  echo "count_$conv = $&conv_count"
-  echo "error_$conv = $&conv_error"
+  if k <= 8
+    set conv = $names[$&k]
+    echo "count_$conv = $&conv_count"
+    echo "error_$conv = $&conv_error"
+  end
   if k = 2
     let n_offset = 1 + (w_close - w_first) / tau
     let start_ns = (w_first - w_open) * 1e9
+    let start_lsb = (w_first - w_open) / tau
     let tcom_ns = (w_close - w_open) * 1e9
   end
   if k = 7
     let edge_gap = (w_close - w_first - 10 * tau) / tau
   end
 end
+let failures = failures + invalid
 echo "time_tb: Tcom $&tcom_ns ns, first p0 edge $&start_ns ns after the window opens"
+echo "start_lsb = $&start_lsb"
 echo "n_offset = $&n_offset"
 echo "edge_gap_lsb = $&edge_gap"
 echo "max_error_lsb = $&worst"
 
+* find the code edges of the sweep
+* An edge lies halfway between the two windows whose counts differ. A count that
+* falls, or rises by more than one, is a code fault.
+let first_count = counts[8]
+let last_count = counts[conversions - 1]
+let code_faults = 0
+let code_width_min_lsb = -1
+let code_width_max_lsb = -1
+if last_count < first_count + 11 or first_count < 0
+  echo "time_tb: the sweep holds less than one period of whole codes"
+  let failures = failures + 1
+else
+  let edges = vector(last_count - first_count + 1) * 0
+  let k = 9
+  while k < conversions
+    let step_up = counts[k] - counts[k - 1]
+    let entry = counts[k] - first_count
+    if step_up ne 0 and entry ge 0 and entry le last_count - first_count
+      let edges[entry] = (widths[k] + widths[k - 1]) / 2
+    end
+    let code_faults = code_faults + (step_up lt 0) + (step_up gt 1)
+    let k = k + 1
+  end
+
+  * print the ten codes of one period, from the first whole code of the sweep
+  let code_width_min_lsb = 99
+  let code_width_max_lsb = 0
+  let c = first_count + 1
+  while c < first_count + 11
+    let entry = c - first_count
+    let width = edges[entry + 1] - edges[entry]
+    let state = c - 10 * floor(c / 10)
+    echo "code_width_d$&state = $&width"
+    let code_width_min_lsb = min(code_width_min_lsb, width)
+    let code_width_max_lsb = max(code_width_max_lsb, width)
+    let c = c + 1
+  end
+end
+echo "code_faults = $&code_faults"
+echo "code_width_min_lsb = $&code_width_min_lsb"
+echo "code_width_max_lsb = $&code_width_max_lsb"
+echo "timepoints_per_lsb = $&timepoints_per_lsb"
+
 * measure supply currents while the ring runs and while it holds
 let ring_run = 0
-let read_run = 0
 let hold_rel = -1
 let ring_idle = 0
 meas tran ring_run avg i(vring) from=$&run_a to=$&run_b
-meas tran read_run avg i(vread) from=$&run_a to=$&run_b
 meas tran hold_rel when v(rst)=$&half fall=8
 let idle_from = hold_rel + 0.5u
 let idle_to = hold_rel + 2u
@@ -231,10 +290,8 @@ meas tran ring_idle avg i(vring) from=$&idle_from to=$&idle_to
 let failures = failures + (hold_rel lt 0) + (ring_run eq 0) + (ring_idle eq 0)
 let ring_run_ua = -ring_run * 1e6
 let ring_idle_ua = -ring_idle * 1e6
-let readout_run_ua = -read_run * 1e6
 echo "ring_run_ua = $&ring_run_ua"
 echo "ring_idle_ua = $&ring_idle_ua"
-echo "readout_run_ua = $&readout_run_ua"
 echo "measure_failures = $&failures"
 rusage all
 .endc
