@@ -184,7 +184,7 @@ while k < conversions
   foreach bit 4 3 2 1 0
     let level = -1
     meas tran level find v(p$bit) at=$&sample
-    let failures = failures + (level lt 0)
+    let failures = failures + (level lt -0.5)
     let tap_code = tap_code * 2 + (level gt half)
   end
 
@@ -230,6 +230,7 @@ while k < conversions
 end
 let failures = failures + invalid
 echo "time_tb: Tcom $&tcom_ns ns, first p0 edge $&start_ns ns after the window opens"
+echo "start_ns = $&start_ns"
 echo "start_lsb = $&start_lsb"
 echo "n_offset = $&n_offset"
 echo "edge_gap_lsb = $&edge_gap"
