@@ -6,9 +6,9 @@ CELLS := bias ptat_amp frontend vtc_ramp vtc_comp tcomp ctoi gro
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist kit logic gates bench check test signoff reading-27 reading reading_tight power supply first steps inaccuracy crossed clean
+.PHONY: all netlist logic gates bench check test signoff reading-27 reading reading_tight power supply first steps inaccuracy crossed clean
 
-all: netlist kit logic gates bench
+all: netlist logic gates bench
 
 RTL := rtl/period_counter.sv rtl/count_decode.sv rtl/sequencer.sv rtl/begonia_logic.sv
 
@@ -26,17 +26,6 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem --tcl 'set undo_type memory' $<
 	@test -s $@
-
-READOUT_CELLS := dfrbp_1 and2_1 and2b_1 inv_1
-
-kit: build/kit/readout_cells.spice
-
-# extract the period counter's kit cells from their layouts
-# The kit's own cell netlists carry no junction areas, and their flops lost state
-# in simulation at a charge tolerance of 1e-15 C.
-build/kit/readout_cells.spice: scripts/extract_kit_cells.py
-	@mkdir -p build/kit
-	$(PYTHON) scripts/extract_kit_cells.py $@ $(READOUT_CELLS:%=sky130_fd_sc_hd__%)
 
 bench: build/bench/vtc_ramp_open.spice
 

@@ -7,7 +7,7 @@ xmacro clk en lo trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 
 + done tr6 tr5 tr4 tr3 tr2 tr1 tr0 cal_done timed_out vdd 0 begonia_macro
 
 .control
-save v(vdd) v(done) v(timed_out) v(xmacro.xana.xtime.tinp) v(xmacro.xana.ramp_rst_b)
+save v(vdd) v(done) v(timed_out) v(xmacro.xana.xtime.tinp) v(xmacro.xana.xtime.tinn) v(xmacro.xana.ramp_rst_b)
 + v(xmacro.xana.xtime.window) v(xmacro.p0)
 + v(x12) v(x11) v(x10) v(x9) v(x8) v(x7) v(x6) v(x5) v(x4) v(x3) v(x2) v(x1) v(x0)
 + v(s11) v(s10) v(s9) v(s8) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
@@ -84,6 +84,10 @@ end
 * X is positive when vp lies above vn, so its comparator fires last.
 let n_offset = 1 + width_1 - first_1
 let x_sign = 2 * late_p_2 - 1
+echo "window_z_lsb = $&width_1"
+echo "window_x_lsb = $&width_2"
+echo "window_s_lsb = $&width_3"
+echo "first_edge_z_lsb = $&first_1"
 let x_unrounded = x_sign * (width_2 - width_1)
 let s_unrounded = width_3 - width_1
 

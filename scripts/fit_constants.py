@@ -11,19 +11,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 import readout  # noqa: E402
 
 TEMPS = (-40, 27, 125)
-READING_CONFIG = "benches/chain.toml"
-BLOCK_CONFIG = "signoff/begonia.toml"
+CONFIG = "signoff/begonia.toml"
 OUTPUT = ROOT / "benches" / "constants.json"
 
 
-def bench_log(config, bench, folder):
+def bench_log(bench, folder):
     """Log of one run that signoff sim made of a bench."""
-    name = "begonia-chain" if config == READING_CONFIG else "begonia"
-    return ROOT / "build/signoff" / f"{name}.sim.{bench}" / "spec" / bench / folder / "run.log"
+    return ROOT / "build/signoff" / f"begonia.sim.{bench}" / "spec" / bench / folder / "run.log"
 
 
-def simulate(config, bench, *extra):
-    command = ["signoff", "sim", config, bench, "--corner", "tt", *extra]
+def simulate(bench, *extra):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", *extra]
     print("fit_constants: " + " ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, check=False)
 
@@ -54,8 +52,8 @@ def fit():
     if "--logs" in sys.argv:
         reading_folder = Path(sys.argv[sys.argv.index("--logs") + 1])
     else:
-        simulate(READING_CONFIG, "reading", "--at", "temp=" + ",".join(str(temp) for temp in TEMPS))
-        simulate(BLOCK_CONFIG, "frontend_tb")
+        simulate("reading", "--at", "temp=" + ",".join(str(temp) for temp in TEMPS))
+        simulate("frontend_tb")
     # name the commit that the logs were simulated on, when it is not HEAD
     if "--commit" in sys.argv:
         commit = sys.argv[sys.argv.index("--commit") + 1]
@@ -64,23 +62,24 @@ def fit():
                                 capture_output=True, text=True).stdout.strip() or "unknown"
 
     # say where the logs came from; a folder given by --logs is named by --source
-    source = "signoff sim " + READING_CONFIG
+    source = "signoff sim " + CONFIG
     if reading_folder:
         source = sys.argv[sys.argv.index("--source") + 1] if "--source" in sys.argv else str(reading_folder)
 
-    # readings at code 64 across the range
+    # Fit the unrounded X and S of readings at code 64 across the range, so that
+    # where X sits within its code does not tilt the line.
     points = []
     for temp in TEMPS:
         folder = f"tt_temp_{float(temp)}"
-        log = reading_folder / folder / "run.log" if reading_folder else bench_log(READING_CONFIG, "reading", folder)
-        counts = readout.parse_figures(log.read_text(), ("x_count", "s_count"))
-        mu = readout.ratio_mu(counts["x_count"], counts["s_count"])
-        print(f"fit_constants: {temp} C, X {counts['x_count']:g}, S {counts['s_count']:g}, mu {mu:.5f}")
+        log = reading_folder / folder / "run.log" if reading_folder else bench_log("reading", folder)
+        counts = readout.parse_figures(log.read_text(), ("x_unrounded", "s_unrounded"))
+        mu = readout.ratio_mu(counts["x_unrounded"], counts["s_unrounded"])
+        print(f"fit_constants: {temp} C, X {counts['x_unrounded']:.2f}, S {counts['s_unrounded']:.2f}, mu {mu:.5f}")
         points.append((mu, float(temp)))
     slope, offset = fit_line(points)
 
     # trim gain from a at the ends of the code range
-    front_log = reading_folder / "frontend_tb" / "run.log" if reading_folder else bench_log(BLOCK_CONFIG, "frontend_tb", "tt")
+    front_log = reading_folder / "frontend_tb" / "run.log" if reading_folder else bench_log("frontend_tb", "tt")
     front = readout.parse_figures(front_log.read_text(), ("x_a_code0", "x_a_code127"))
     gain = math.log(front["x_a_code127"] / front["x_a_code0"]) / 127
 

@@ -36,7 +36,6 @@ The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `
 | gro | xschem/gro.sch | Five-stage current-starved ring, gated by the window, with keepers that hold its phase and a Schmitt tap on every node |
 | sensor_analog, time_path, control_buffers | spice/ | Hand-written levels above the leaves |
 | logic | rtl/ | Sequencer, period counter and phase decoder, in SystemVerilog |
-| ring_readout | spice/ring_readout.sp | Kit-cell period counter and tap gates, used only by `time_tb` |
 
 The trim search, the real-number model, the drawn front end, the OpenROAD flow and the tester procedure are not built yet. They are listed in `signoff/pending`.
 
@@ -141,7 +140,7 @@ Run the project's tests and every sign-off configuration, as CI does:
 make check
 ```
 
-`make` alone builds the netlists of the leaf schematics, the kit cells of `time_tb`'s readout extracted from the kit's layouts by Magic, the logic for d_cosim and the logic mapped to sky130_fd_sc_hd for the power bench, all under `build/`. `python3 scripts/fit_constants.py` reruns the typical readings and writes `benches/constants.json`.
+`make` alone builds the netlists of the leaf schematics, the logic for d_cosim and the logic mapped to sky130_fd_sc_hd for the power bench, all under `build/`. `python3 scripts/fit_constants.py` reruns the typical readings and writes `benches/constants.json`.
 
 ## Benches
 
