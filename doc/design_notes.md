@@ -80,6 +80,24 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Starver model bins.** Starvers with nf > 1 and W/nf = 0.42 um carried about 35 % less current than the same number of separate devices, and W = 0.55 um at L = 6.5 um fails the model bin check at ff. The bias diodes use m instead.
 
+**Held taps and their lost load.** The taps of stages 2 to 5 now hold while the window is open (architecture, "TDC"), each as a clocked inverter that reads its node only while the ring is gated and a clocked feedback loop that latches it while the ring runs, so it never floats and has no hysteresis band. With the taps held, tau fell from 3.5 to 2.9 ns, because each held node lost about a fifth of the load that the switching Schmitt had given it. A pair of kit dummy gates (pfet and nfet, W = 1.4 um, L = 0.15 um) on each held node makes it up and tracks over corners, and the 1 fF wire loads stay (`time_tb` on commit 0331079).
+
+**Stored charge in the pull-up.** With the gate devices between the starvers and the inverter, the node between gate and inverter sat about 0.5 V above a rising node, and after en fell it kept charging the node by about 0.08 V. Rising nodes read early, so codes alternated 0.69 and 1.29 LSB wide at tt and 0.43 and 1.56 at ss_cold. The gate devices now sit next to the node.
+
+**Stale keeper charge.** A keeper's inner node charged from the held tap's value during the window and kicked the ring node when the keeper was enabled, which gave tap patterns of no ring state at ff_hot (11101, 11110). Each keeper is now a transmission gate from its node's own tap output.
+
+**Ratioed tap feedback.** An always-on weak feedback (L = 8 um) gave the held tap a band of 0.06 V at tt but 0.26 V at ss_cold, beyond the 0.25 tau that the codes allow. The feedback is now clocked and off while the tap reads.
+
+**Kick from resolving taps.** Tap inputs of W = 1.5 um kicked their node about 0.1 V toward mid-rail as the tap resolved, so nodes leaving their reset value read late at ff_hot. The inputs are now near minimum and the load is made up with the dummy gates.
+
+**Stage delay against the ramp over corners, again.** With the new loads, long bias diodes (L = 1.6 and 9.6 um) made tau at ss_cold 1.34 times that at tt, which would put S near 840 there, and a stronger pfet to nfet starver ratio made held codes alternate by 0.2 LSB. Shorter diodes with fewer units (pfet L = 0.97 um, two units; nfet L = 4.3 um, one unit) give 1.26 and even codes at tt, ss_cold and ff_hot, at tau = 3.55 ns at tt with the fixed 0.25 uA of `time_tb`.
+
+**p0 deciding late.** The minimum Schmitt on n1 with its long-L feedback decided 0.3 to 0.5 tau late at ss_cold, and the codes next to p0 fell to 0.40 LSB. Wider inputs (pfet 1.26 um, nfet 0.84 um) and no nfet feedback, which lowers the rising threshold, bring every code to 0.78 LSB or more.
+
+**Floating n1 and a counted runt.** Enabling stage 1's keeper late, like the others, left n1 floating beside its switching Schmitt, and at ff_hot the Miller kick exceeded the Schmitt's band and p0 pulsed twice (count 15 where 5 or 6 was right). With the old keeper, which followed the Schmitt's inner node through stacked devices, n1 could settle against p0 near the threshold, and a window of 0.88 LSB at ff_hot read 10 because a rise was counted and then undone. Stage 1's keeper is enabled at once, as before, and passes p0 itself, so n1 always settles where p0 went.
+
+**time_tb without the kit-cell counter.** `time_tb` now counts the rises of p0 from the waveform and decodes the taps 260 ns after each window, as the logic does. Counts taken from the waveform came out as 126.000001, so the decode loop ran one conversion too far and then read past a vector's end, which crashed ngspice. Counts are rounded and indices are guarded. At ss_cold the +20 LSB calibration window held only two rises of p0, so the first pass starts from a 5 ns LSB.
+
 ## Chain
 
 **Logic held unknown at power-up.** The reset flops were cleared on the falling edge of en, and en that starts low has no edge, so the logic came up unknown in Icarus. The reset is now qualified by en itself, so it holds from power-up.
@@ -89,6 +107,10 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 **Ring clock through the logic bridges.** With ring_clk bridged into the logic, every ring edge became an event, and a ring with an adc_bridge and one toggle flop took 2.8 times the timepoints of the ring alone. The count enable and the two-bit ripple prescaler moved into kit cells beside the ring (`spice/ring_prescaler.sp`), so the logic saw a quarter of the ring rate, and the first prescaler bit was held low at its input until the read cycle. The phase-read ring keeps the rule and goes further: its period counter and tap gates (`spice/ring_readout.sp`) show nothing to the logic until the window has closed.
 
 **Whole delay line switching in one timestep.** At ngspice's default charge tolerance (1e-14 C), the charge of a 5 fF node lies under the truncation-error tolerance. When both comparators fired, the solver took one 1.9 ns step in which all 26 stages of both delay lines of the offset injection switched at once, so the Z window never opened and Z read 0 (seen at tt in a reading run saved to a waveform). A looser timestep tolerance (`xtrtol = 7`) and device bypass gave the same kind of error, and bypass also moved X by 8 counts. The chain benches set `chgtol = 1e-15` (`benches/options.inc`), with which the window opens for 14.5 ns. At 1e-16 the comparator crossings still moved by about 6 ns in absolute time, common to both comparators; how much of that remains in X is not measured yet.
+
+**Steps bench and Icarus.** The steps bench's step counter was a second Icarus design beside the logic, which ngspice cannot load. Its index is now six XSPICE toggle flops. A second `tran` in the same ngspice process, with or without `reset`, still reloads d_cosim and fails with "This VVP simulation has already run", after which the logic has no ports, so the bench must take its LSB from a separate ngspice run or within one `tran`.
+
+**Power-down unknown after enable (open).** In d_cosim, en reaches Icarus low at time zero with no falling edge, so the wake synchronizer stays unknown, and from en's rise until the first clk edge pd sits at the bridge's undefined level (vdd/2) instead of high (seen in a Z-only copy of the reading deck on the merged logic). In hardware the reset is a level and the flops start cleared. The logic's reset test will have to give en a falling edge or reset the synchronizer on the level of en.
 
 **Simulation time of a reading.** The plan budgets one whole-chain reading at tt at 4 CPU-minutes. The first circuit took 65 to 95 CPU-minutes, and the phase-read ring, which runs about ten times fewer periods, still takes about 36. Every figure below is ngspice's own analysis time from `rusage all`, with 7 to 11 runs sharing 8 cores, so the times carry perhaps 30 % of load noise; the timepoint and iteration counts do not.
 
