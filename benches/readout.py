@@ -81,8 +81,10 @@ def resolution_c(s_count, constants):
 def trim_code(error_c, x_count, s_count, constants, code=64):
     """Trim code that cancels a reading error measured at one temperature.
 
-    A higher code raises a, mu and the reading. The gain d(ln a)/d(code) is
-    the front end's, and mu moves by mu (1 - mu) of it.
+    The formula assumes a linear DAC, in which each code step moves ln a by
+    the front end's mean gain, and mu by mu (1 - mu) of that. The DAC is not
+    monotonic (code 63 gives a larger a than code 64), so the code returned
+    can land several mean steps from the one that a search would find.
     """
     mu = ratio_mu(x_count, s_count)
     step_c = constants["a_c"] * mu * (1.0 - mu) * constants["trim_gain_per_code"]

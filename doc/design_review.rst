@@ -5,9 +5,10 @@ The plan was reviewed before design work by reading and hand calculation, by
 reviewers who had no part in it and saw only the requirements and the plan.
 Each finding below was checked against the plan, the kit's models and the
 Liberty files, and the plan was changed where a fix was needed. A later
-reading of the plan and the specification added two cases (C1 and C2), and
-the change to a phase-reading TDC had a review of its own (D1 to D4). No
-limit of the specification was eased for any of them.
+reading of the plan and the specification added two cases (C1 and C2), the
+change to a phase-reading TDC had a review of its own (D1 to D4), and a
+reading of the circuit itself added P1. No limit of the specification was
+eased for any of them.
 
 The last column says which bench or run covers each finding, and whether that
 coverage exists today. A bench named there that is still on the pending list
@@ -121,9 +122,10 @@ coverage exists today. A bench named there that is still on the pending list
      - medium
      - Runs recounted per row, mismatch samples at the typical corner only,
        planted faults aimed at the short benches.
-     - CI wall time, recorded in the README. Still open: a transistor
-       reading takes about 70 CPU-minutes at the only solver setting that has
-       counted correctly in the chain, not 4 (design notes, D3), so CI holds
+     - CI wall time, recorded in the README. Still open: on the ring before
+       commit 0331079 a transistor reading took about 70 CPU-minutes at the
+       only solver setting that counted correctly in the chain, not 4 (design
+       notes, D3), the current ring's reading has not been timed, so CI holds
        the loop and startup benches, and the chain benches are make targets
        in ``benches/chain.toml``.
    * - R11
@@ -139,9 +141,11 @@ coverage exists today. A bench named there that is still on the pending list
      - high
      - N aimed at 4.25 (code 0 1.5 LSB wide, tolerant to about +-6 %). The
        steps bench prints the measured width of code 0.
-     - ``time_tb`` prints ``n_offset`` (4.19 to 4.27 over corners with the
-       phase-reading TDC, commit 73f9eab); steps bench prints ``code0_width_lsb``. A mismatch
-       run of the steps bench is not built yet (pending).
+     - ``time_tb`` prints ``n_offset``: 4.19 to 4.27 over corners on commit
+       73f9eab, but 2.48 to 2.67 on commit 81ea558, because commit 0331079
+       slowed the ring and ctoi was not retuned (pending). The steps bench
+       prints ``code0_width_lsb``. A mismatch run of the steps bench is not
+       built yet (pending).
    * - C2
      - After a search the trim port could return to the host's code, so a
        tester that reads ``trim`` after ``cal_done`` stores the old code.
@@ -185,12 +189,13 @@ coverage exists today. A bench named there that is still on the pending list
        after done with cheap real clk edges. Reading budget 4 CPU-minutes,
        CI 60 minutes on 8 cores.
      - ``rusage all`` in the reading bench's log; CI wall time in the
-       README. Still open: at the tolerances that read S correctly a reading
-       costs 155,031 to 217,588 timepoints and 3,960 to 5,714 s. With the
-       step capped at 1 ns no setting tried lost a period count, but chgtol
-       1e-15 reads S up to 1 % high and trtol 7 moves N by up to 0.11. The
-       ring costs about 26 to 30 timepoints a fast event, about 140,000 a
-       reading, so the 4-minute budget is missed (design notes).
+       README. Still open. On the ring before commit 0331079, at the
+       tolerances that read S correctly, a reading cost 155,031 to 217,588
+       timepoints and 3,960 to 5,714 s. With the step capped at 1 ns no
+       setting tried lost a period count, but chgtol 1e-15 read S up to 1 %
+       high and trtol 7 moved N by up to 0.11, and that ring cost about 26
+       to 30 timepoints a fast event, about 140,000 a reading (design
+       notes). The current ring's reading has not been timed.
    * - D4
      - Counts cannot validate a solver setting: Z = floor(N), and X and S
        move by at most one count for any error of N in [-0.25, 0.75), so a
@@ -204,7 +209,14 @@ coverage exists today. A bench named there that is still on the pending list
        setting (chgtol 1e-16, trtol 1) gives the counts of a run at chgtol
        2.5e-16 and trtol 1.75 with the step capped at 1 ns within one, and N
        within 0.002, at tt and 27 C, ff_hot and 27 C and ss_cold and -40 C
-       on the same schematics. The run at 4 x tighter than the kept setting
-       is not made. The cheaper chgtol 1e-15 with trtol 2, capped, fails
+       on the ring before commit 0331079. The run at 4 x tighter than the
+       kept setting is not made, and no comparison exists on the current
+       schematics. The cheaper chgtol 1e-15 with trtol 2, capped, fails
        against its own 4 x tighter run at ff_hot (S 1097 against 1086)
        (design notes).
+   * - P1
+     - ctoi has no pd input: after a supply ramp its unbiased stages float
+       near mid-supply and the gates after them draw microamperes.
+     - high
+     - A pd input that parks each line at a rail (not built).
+     - Power bench, not run; pending.

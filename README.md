@@ -1,6 +1,6 @@
 # begonia-therm
 
-begonia-therm is a duty-cycled temperature sensor macro for a SKY130 power-management chip. It reads the die temperature from -40 to 125 C on a 1.62 to 1.98 V supply, with one trim point at 27 C. The conversion is in the time domain: a ramp turns each input voltage into a pulse edge, and a gated ring oscillator measures the time between two edges. The ring is read at every stage, so one LSB is one stage delay (about 3 ns). Constant time-offset injection adds a fixed Tcom to every time difference, so the ring never runs in its dead zone where the difference crosses zero.
+begonia-therm is a duty-cycled temperature sensor macro for a SKY130 power-management chip. It reads the die temperature from -40 to 125 C on a 1.62 to 1.98 V supply, with one trim point at 27 C. The conversion is in the time domain: a ramp turns each input voltage into a pulse edge, and a gated ring oscillator measures the time between two edges. The ring is read at every stage, so one LSB is one stage delay (about 3.5 ns). Constant time-offset injection adds a fixed Tcom to every time difference, so the ring never runs in its dead zone where the difference crosses zero.
 
 A reading is three conversions through one path:
 
@@ -28,12 +28,12 @@ The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `
 |---|---|---|
 | bias | xschem/bias.sch | Beta-multiplier reference with one-shot start-up, five 0.25 uA outputs |
 | ptat_amp | xschem/ptat_amp.sch | Amplifier of the PTAT loop, with the loop's start-up |
-| frontend | xschem/frontend.sch | 1:8 pnp_05v5 core, Qv, R1 and R2 in res_high_po, 7-bit trim DAC, pair select |
+| frontend | xschem/frontend.sch | 1:8 pnp_05v5 core, Qv, R1 and R2 in res_high_po, 7-bit trim DAC, pair select. The DAC is not monotonic (code 63 gives a larger a than code 64), so its code is found by a search, as trim_in describes |
 | vtc_ramp | xschem/vtc_ramp.sch | Ramp on cap_mim_m3_1 from a gain-boosted cascoded lvt source |
 | vtc_comp | xschem/vtc_comp.sch | AC-coupled, auto-zeroed threshold comparator (two copies) |
 | tcomp | xschem/tcomp.sch | Time comparator that stores which comparator fired first |
 | ctoi | xschem/ctoi.sch | Constant time-offset injection from replicas of the ring's stages |
-| gro | xschem/gro.sch | Five-stage current-starved ring, gated by the window, with keepers that hold its phase and a Schmitt tap on every node |
+| gro | xschem/gro.sch | Five-stage current-starved ring, gated by the window, with keepers that hold its phase, a Schmitt tap on stage 1 and clocked taps on stages 2 to 5 that hold while the window is open |
 | sensor_analog, time_path, control_buffers | spice/ | Hand-written levels above the leaves |
 | logic | rtl/ | Sequencer, period counter and phase decoder, in SystemVerilog |
 
@@ -60,9 +60,9 @@ In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`)
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | Sequencer clock, 4 MHz; it may run while en is low |
-| en | input | A rising edge wakes the sensor and takes one reading; low powers every block down and holds the logic in reset |
+| en | input | A rising edge wakes the sensor and takes one reading; low powers every block down and holds the logic in reset. Hold en low until vdd is within 1.62 to 1.98 V, and take it low again after vdd has fallen below 1.62 V, because the reference starts only when en rises with the supply up |
 | start | input | A pulse while en is high takes another reading without the wake-up wait |
-| trim_in[6:0] | input | Trim code held by the host |
+| trim_in[6:0] | input | Trim code held by the host. The trim DAC is not monotonic (code 63 gives a larger a than code 64), so find the code by a search over readings, bit by bit from code 64, never by interpolation |
 | cal, expected[15:0] | input | Reserved for the trim search, which is not built yet |
 | x[12:0], s[11:0], z[11:0] | output | Signed X, S and Z of the last reading, valid until en falls |
 | done | output | High for one clk cycle when a reading is complete |
@@ -79,15 +79,16 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | bias_startup | at most 10 us | 0.66 us (tt), 0.76 (ss_cold), 0.61 (ff_hot) | CI | schematic |
 | ptat_startup | at most 10 us | 3.01 us (tt), 4.28 (ss_cold), 2.08 (ff_hot) | CI | schematic |
 | ramp_boost_phase_margin (the project's own row) | at least 45 deg | 67.4 deg (tt), 66.8 (ss_cold), 70.6 (ff_hot) | CI | schematic |
-| reading_typical, reading_corners, resolution | within 2 C, within 10 C, at most 0.5 C a code | not judged in CI: tt -39.76 C at -40 C, 26.59 C at 27 C and 125.16 C at 125 C; ss_cold -44.68 C at -40 C, ff_hot 125.10 C at 125 C; at 27 C tt S 1292 (0.27 C a code), ss_cold S 1333 (0.27 C), ff_hot S 1086 (0.33 C) | reading bench at the kept setting, outside CI (table below) | schematic |
-| energy, standby | at most 2 nJ, 50 nA | not measured | power bench, outside CI | |
-| inaccuracy, inaccuracy_mismatch | within 3 C | not measured: the bench could not run on the phase-read chain before its deck was mended (design notes), and no full run exists yet | inaccuracy bench, outside CI | |
+| reading_typical, reading_corners, resolution | within 2 C, within 10 C, at most 0.5 C a code | not read on the current schematics. The readings in the table below were taken on the ring before commit 0331079 and do not describe the current circuit | reading bench, outside CI | |
+| energy | at most 2 nJ | not measured | power bench, outside CI | |
+| standby | at most 50 nA | fails: ctoi has no power-down input, so with the bias off its starved delay stages are driven by nothing, settle near mid-supply and draw far more than 50 nA after a supply ramp with en low (design notes). The power bench, which judges the row, has not been run | power bench, outside CI | schematic |
+| inaccuracy, inaccuracy_mismatch | within 3 C | not measured: the bench could not run on the phase-read chain before its deck was mended (design notes), and no full run exists yet. It takes its trim code from one reading at code 64 by a formula that assumes a linear DAC, which the DAC is not (trim_in) | inaccuracy bench, outside CI | |
 | reversals, missing_codes | 0 | not measured | steps bench, outside CI | |
 | supply_shift | within 1 C | not measured: the first run at tt stopped at a 45-minute time-out, since raised | supply bench, outside CI | |
-| first_reading_time, first_reading_error | 50 us, 1 C | not measured: the first run at tt stopped at a 45-minute time-out, since raised; done comes 24.3 us after enable at tt and 27 C, 29.0 us at ss_cold and -40 C and 22.8 us at ff_hot and 27 C (reading bench) | first bench, outside CI | |
+| first_reading_time, first_reading_error | 50 us, 1 C | not measured: the first run at tt stopped at a 45-minute time-out, since raised; on the ring before commit 0331079, done came 24.3 us after enable at tt and 27 C, 29.0 us at ss_cold and -40 C and 22.8 us at ff_hot and 27 C (reading bench) | first bench, outside CI | |
 | model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built | | |
 
-Whole-chain readings at code 64 ran outside CI with `signoff sim benches/chain.toml reading` at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), or with a copy of that deck at chgtol 2.5e-16 and trtol 1.75 with the step capped at 1 ns (T1, which also saved waveforms), with 4 to 9 runs sharing 8 cores. All of them are on the schematics of commit 8d78c38, which the later commits up to this one leave unchanged. The temperature uses the A and B of `benches/constants.json`, fitted by `scripts/fit_constants.py` from the three tt readings at the kept setting:
+Whole-chain readings at code 64 ran outside CI with `signoff sim benches/chain.toml reading` at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), or with a copy of that deck at chgtol 2.5e-16 and trtol 1.75 with the step capped at 1 ns (T1, which also saved waveforms), with 4 to 9 runs sharing 8 cores, all on the schematics of commit 8d78c38. Commit 0331079 then held the taps of stages 2 to 5 and slowed the ring to about 3.5 ns, and left ctoi unchanged, so S, the resolution, tau, N and Z of the current schematics differ from this table and have not been read by the reading bench yet. The temperature uses the A and B of `benches/constants.json`, fitted by `scripts/fit_constants.py` from the three tt readings at the kept setting:
 
 | Commit run | Corner and temperature | Setting | Z | X | S | N | tau | Timepoints | Analysis time | Reading |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -102,7 +103,7 @@ Whole-chain readings at code 64 ran outside CI with `signoff sim benches/chain.t
 | d94e2cf | ff_hot, 27 C | T1 | 4 | -105 | 1086 | 4.250 | 2.526 ns | 157,215 | 4,189 s | 26.89 C |
 | 93d02b6 | ff_hot, 125 C | kept | 4 | 194 | 1075 | 4.259 | 2.096 ns | 155,031 | 3,960 s | 125.10 C |
 
-A is 708.729 C and B -293.213 C, against 714.286 and -295.250 C from the first circuit. The straight line leaves residuals of +0.24, -0.41, +0.16 C at -40, 27 and 125 C, the curvature of VBE. Cheaper settings misread S by up to 1 % or lost period counts (design notes).
+A is 708.729 C and B -293.213 C, against 714.286 and -295.250 C from the first circuit. The straight line leaves residuals of +0.24, -0.41, +0.16 C at -40, 27 and 125 C, the curvature of VBE. On that ring, cheaper settings misread S by up to 1 % or lost period counts (design notes).
 
 Block figures that the rows depend on:
 
@@ -113,9 +114,10 @@ Block figures that the rows depend on:
 | a at codes 0, 64, 127 | 9.93, 10.49, 11.14 | frontend_tb, tt, 471e40a |
 | dVBE, I_P | 54.4 mV, 1.99 uA | frontend_tb, tt, 471e40a |
 | R2 bottom switch | 225 ohm to ground, 87 ohm to E (273 ohm at ss_cold) | frontend_tb, 471e40a |
-| Stage delay tau with a fixed 0.25 uA bias | 2.84 ns (tt), 3.54 (ss_cold), 3.19 (ff_hot); 3.07 at ff, 1.98 V, 27 C on 73f9eab | time_tb, 7c75396 |
-| Offset injection N = (Tcom + start delay) / tau | 4.25 (tt), 4.16 (ss_cold), 4.25 (ff_hot) | time_tb, same commit |
-| Worst count against window width | 0.87 LSB (tt), 0.77 (ss_cold), 0.93 (ff_hot), against one | time_tb, same commit |
+| Stage delay tau with a fixed 0.25 uA bias | 3.552 ns (tt), 4.491 (ss_cold), 3.556 (ff_hot) | time_tb, 81ea558 |
+| Offset injection N = (Tcom + start delay) / tau | 2.48 (tt), 2.52 (ss_cold), 2.67 (ff_hot), against the 4.25 aimed at (design review, C1), because ctoi was not retuned for the slower ring | time_tb, same commit |
+| Worst count against window width | 0.83 LSB (tt), 0.90 (ss_cold), 0.67 (ff_hot), against one | time_tb, same commit |
+| Width of the ten codes of a period | 0.88 to 1.18 LSB (tt), 0.78 to 1.28 (ss_cold), 0.79 to 1.17 (ff_hot) | time_tb, same commit |
 | Ramp slope, 0.2 to 1.2 V, fixed 0.25 uA bias | 0.360 V/us (tt), 0.325 (ss_cold), 0.407 (ff_hot) | vtc_tb, 8d78c38 |
 | Ramp slope near 1.4 V over slope near 0.4 V | 0.998 (tt), 0.996 (ss_cold), 0.997 (ff_hot), 0.987 at ff, 1.62 V, 125 C | vtc_tb, same commit |
 | Ramp step at a comparator trip | -0.042 mV (tt), -0.043 (ss_cold), -0.034 (ff_hot), against 0.05 LSB (0.051 mV at tt) | vtc_tb, same commit |
@@ -128,7 +130,7 @@ The block benches were also run at four crossed corners (`make crossed`); the ta
 
 You need the tools that CI installs or finds (`.ci/run`): ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
-Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature (70 to 90 minutes of one core):
+Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature. On the ring before commit 0331079 it took 70 to 90 minutes of one core, and the current ring's reading has not been timed:
 
 ```
 make reading-27
@@ -162,4 +164,4 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 `.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit a2f7d96, with an empty HOME, `.ci/run` took 41 s on 8 cores (`make check` 38 s) and ended SIGNOFF OPEN, with ptat_phase_margin (worst 61.2 deg), bias_startup (worst 0.76 us), ptat_startup (worst 4.29 us) and the own row ramp_boost_phase_margin (worst 66.8 deg) met at every corner and the planted fault caught.
 
-CI holds the loop, startup and ramp loop benches and the planted fault. One transistor reading costs 70 to 90 CPU-minutes at the tolerances that read S correctly in the whole chain (design notes), against a budget of 4, so the reading, power, supply, first, steps and inaccuracy benches are in `benches/chain.toml` and run with `make reading`, `make power` and so on (`CORNER=ss_cold` picks a corner). Their rows stay on the pending list until they run in CI.
+CI holds the loop, startup and ramp loop benches and the planted fault. On the ring before commit 0331079 one transistor reading cost 70 to 90 CPU-minutes at the tolerances that read S correctly in the whole chain (design notes), against a budget of 4, and the current ring's reading has not been timed, so the reading, power, supply, first, steps and inaccuracy benches are in `benches/chain.toml` and run with `make reading`, `make power` and so on (`CORNER=ss_cold` picks a corner). Their rows stay on the pending list until they run in CI.

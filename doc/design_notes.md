@@ -8,9 +8,11 @@ Each entry is a design failure met on the way, with its cause and the fix. The f
 
 **Bias headroom at 1.62 V and -40 C.** A regular pfet_01v8 at W/L = 0.5 and 0.25 uA needs about 1.1 V of VSG at tt, which leaves no room for the NMOS VGS at the low supply and cold. The bias mirror, the amplifier's bias and load devices and the bench's load diodes are lvt. The bias resistor went from 6 to 7 units to bring the output current back to 0.256 uA.
 
-**Start-up with no static current.** The beta multiplier's start-up is one-shot: a node is precharged high while pd is high, pulls the PMOS gate down at enable, and is cleared by the core's own NMOS gate. It draws nothing once running (0.6 nA standby at tt in `bias_tb`).
+**Start-up with no static current.** The beta multiplier's start-up is one-shot: a node is precharged high while pd is high, pulls the PMOS gate down at enable, and is cleared by the core's own NMOS gate. It draws nothing once running (0.6 nA standby at tt in `bias_tb`). Because the kick node is precharged only while pd is high, the reference starts only when pd falls with the supply already up. In the macro pd is low only while en and the wake synchronizer are both high, so hold en low until vdd is within 1.62 to 1.98 V, and take it low again after vdd has fallen below 1.62 V, because the reference starts only when en rises with the supply up.
 
 **DAC bits too strong.** Bits scaled by W/L alone spanned +-12 % instead of +-6 %, because narrow devices carry more current per square. The low bits were lengthened, and bits 0 and 1 are series stacks of 13.2 um devices, since L = 24 um is past the longest pfet model bin ("could not find a valid modelname").
+
+**Trim DAC not monotonic (open).** The bit weights still do not follow W/L. A copy of `frontend_tb` at tt with codes 0, each bit alone, 31, 63, 95 and 96 in X mode (commit 81ea558) moves a from code 0 by 1.7, 3.4, 7.0, 13.3, 22.0, 21.0 and 58.6 mean code steps for bits 0 to 6 (a mean step is 0.00956, from a = 9.929 at code 0 to 11.144 at code 127), against 1 to 64. Bit 5 (W = 1.12 um) weighs about as much as bit 4 (W = 0.56 um) at the same L = 4.4 um, and bits 0 to 3 are narrow long devices or stacks, whose current per square differs from that of the wider bits. So code 63 gives a 9.9 mean steps above code 64, and codes 31 and 95 give a 26.4 steps above codes 32 and 96. The weights add (code 63 reads as the sum of bits 0 to 5 within 0.01 mean steps), and every bit weighs at most the bits below it together plus bit 0 (bit 2 exceeds that by 0.12 mean steps), so a search that sets the bits one at a time from code 64 and compares readings lands within about two mean steps of any target. A code interpolated from one reading at code 64 can land tens of mean steps away, several degrees. The DAC is not resized yet, so find the trim code by a search over readings, bit by bit from code 64, never by interpolation.
 
 **R2 switch to E.** The switch is an nfet and pfet pair of regular devices, not lvt, so that its off-leakage does not pull current out of E at 125 C. It measures 148 ohm in S mode and 225 ohm for the ground switch in X mode at tt, against 400 ohm allowed.
 
@@ -98,6 +100,10 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **time_tb without the kit-cell counter.** `time_tb` now counts the rises of p0 from the waveform and decodes the taps 260 ns after each window, as the logic does. Counts taken from the waveform came out as 126.000001, so the decode loop ran one conversion too far and then read past a vector's end, which crashed ngspice. Counts are rounded and indices are guarded. At ss_cold the +20 LSB calibration window held only two rises of p0, so the first pass starts from a 5 ns LSB.
 
+**Offset injection behind the slower ring (open).** Commit 0331079 slowed the ring from 2.84 to 3.55 ns at tt in `time_tb` (commits 7c75396 and 81ea558) and left ctoi as it was, so Tcom no longer spans the 4.25 stage delays that the design review aims at (C1). `time_tb` on commit 81ea558 reads N = 2.48 at tt, 2.52 at ss_cold and 2.67 at ff_hot, with tau 3.552, 4.491 and 3.556 ns, the worst count 0.83, 0.90 and 0.67 LSB and every code of a period 0.78 to 1.28 LSB wide. So Z is 2 where the design expects 4, and code 0 of X, which is 2 (1 - N + Z) LSB wide, narrows from the planned 1.5 LSB to about 1.0 at tt and ss_cold and 0.66 at ff_hot, where a quarter-LSB step can miss it. The replicas in ctoi must be rebuilt from the current ring stage, with its gate devices, tap input and dummy loads, and the line lengthened to bring N back to 4.25.
+
+**Standby current of ctoi (open).** ctoi has no pd input. In power-down the bias shuts vbn and vbp, so the starved stages of both delay lines are driven by nothing, their outputs settle near mid-supply, and the Schmitt triggers and gates after them conduct. A deck outside the project of bias, ctoi and gro alone, each on its own supply ramped from 0 to 1.8 V in 2 us, with pd high, comparator outputs low and zero high (tt, 27 C, schematics of commit 81ea558), read 29.4 uA in ctoi between 150 and 200 us, with its delay-line nodes at 0.80 to 0.82 V, against 0.27 nA in the bias and 0.24 nA in gro. A DC operating point can place those nodes at the rails and show a few nA, which hides the fault, so standby must be measured after a supply ramp, as the power bench does. The standby row fails until ctoi gets a pd input that parks each delay line at a rail.
+
 ## Chain
 
 **Logic held unknown at power-up.** The reset flops were cleared on the falling edge of en, and en that starts low has no edge, so the logic came up unknown in Icarus. The reset is now qualified by en itself, so it holds from power-up.
@@ -112,7 +118,7 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Power-down unknown after enable (open).** In d_cosim, en reaches Icarus low at time zero with no falling edge, so the wake synchronizer stays unknown, and from en's rise until the first clk edge pd sits at the bridge's undefined level (vdd/2) instead of high (seen in a Z-only copy of the reading deck on the merged logic). In hardware the reset is a level and the flops start cleared. The logic's reset test will have to give en a falling edge or reset the synchronizer on the level of en.
 
-**Simulation time of a reading.** The plan budgets one whole-chain reading at tt at 4 CPU-minutes. The first circuit took 65 to 95 CPU-minutes, and the phase-read ring, which runs about ten times fewer periods, still takes about 36. Every figure below is ngspice's own analysis time from `rusage all`, with 7 to 11 runs sharing 8 cores, so the times carry perhaps 30 % of load noise; the timepoint and iteration counts do not.
+**Simulation time of a reading.** The plan budgets one whole-chain reading at tt at 4 CPU-minutes. The first circuit took 65 to 95 CPU-minutes, and the phase-read ring before commit 0331079, which ran about ten times fewer periods, still took about 36. Every figure below is ngspice's own analysis time from `rusage all`, with 7 to 11 runs sharing 8 cores, so the times carry perhaps 30 % of load noise; the timepoint and iteration counts do not.
 
 What was tried on the first circuit (commit 69ddb66, the first 8 us of a reading at tt, which hold 6 us of wake-up with clk running):
 
@@ -185,7 +191,7 @@ At ff_hot and 125 C, chgtol 1e-16 with xtrtol 7 matches the tighter run within o
 
 With the cap no run lost a period count, at any tolerance, so the cap removes the flop failure above. Two other errors remain. At chgtol 1e-15, S reads 5 to 11 counts high at tt and ff_hot whatever the truncation tolerance, and X 2 to 5 off, against one allowed. The saved waveforms at ff_hot and 27 C show why: the ramp runs 0.5 % slower in both X and S (0.4687 against 0.4711 V/us between 0.2 and 0.6 V), and the S window is 25 ns longer (2,769 against 2,744 ns), while tau agrees within 0.04 % and the ring's bias pin within 10 uV. `vtc_tb` at ff_hot on the same schematics, whose ramp runs on a fixed 0.25 uA, gives the same slope within 1 ppm at chgtol 1e-15, at 2.5e-16 with trtol 1.75 and at 6.25e-17 with trtol 0.5 (0.40695 V/us), and the same again with the 1 ns cap at the first two, so the error lies in what feeds the ramp in the chain, not in the ramp and comparators. Which node carries it is not found yet. At trtol 7, N scatters by up to 0.11 (4.230 to 4.349 at tt between two runs that differ only in bypass, 4.337 against 4.250 at ff_hot for chgtol 1e-16), although the edges that it is measured from are resolved to 80 ps or better. So a setting that passes the comparison needs chgtol at or below about 2.5e-16 and trtol at or below about 2. That costs 4,200 to 5,300 s a reading, about what `benches/options.inc` (chgtol 1e-16, trtol 1, no cap) costs, and whose reading at tt and 27 C on the same schematics agrees with T1 within one count and 0.001 in N (X -126, S 1292, N 4.237, 185,335 timepoints, 4,855 s). `benches/options.inc` therefore stays as it is. On the same schematics it reads Z 4, X -105, S 1086 and N 4.250 at ff_hot and 27 C (164,067 timepoints, 4,258 s) and Z 4, X -330, S 1105 and N 4.199 at ss_cold and -40 C (203,547 timepoints, 5,356 s), the counts of T1 within one (S 1292 against 1291 at tt, the others equal) and N within 0.002 at all three corners. A run at chgtol 2.5e-16 and trtol 0.5 with the cap, which is 4 x tighter than the chgtol 1e-15, trtol 2 setting of the table, read the same again at ff_hot and 27 C (Z 4, X -105, S 1086, N 4.251, 190,496 timepoints, 4,854 s), so that cheaper setting fails its own comparison by 11 counts of S. The comparison that D4 asks of the kept setting, against a run at 4 x tighter than itself (chgtol 2.5e-17, trtol 0.25, `benches/options_tight.inc`), is not made, because such a run would take several hours; the kept setting agrees instead with two looser runs at three corners.
 
-**Why a reading cannot reach 4 CPU-minutes (open).** A ring-only deck outside the project (gro of the schematics of commit d94e2cf with the extracted period counter, tt, a fixed 0.25 uA bias, 1 us of ringing, chgtol 2.5e-16, trtol 1.75, step capped at 1 ns) took 34,007 timepoints and 204 s at a 23.2 ns period, about 790 timepoints a period. The same deck with the taps, keepers and output inverters of stages 2 to 5 removed ran at 12.1 ns and took 35,342 timepoints and 203 s, about 425 a period. Each fast event (a stage, a Schmitt tap or its output inverter switching) costs about 26 to 30 timepoints at this tolerance, so the taps make up about half of the ring's cost. A reading runs the ring for about S tau, 3.7 us at tt plus X and Z, and S must stay near 1,000 for the resolution row, so the ring alone costs about 140,000 timepoints at a tolerance that reads S correctly, or about 70,000 if the taps of stages 2 to 5 were gated while the ring runs and the stages reloaded to keep tau. At the 10 to 30 ms a timepoint that the chain's 5,717 equations cost, that is still 12 to 35 CPU-minutes, against the 4-minute budget, which is listed as missed. Gating those taps would also save their switching energy and remains the next step for the ring.
+**Why a reading cannot reach 4 CPU-minutes (open).** A ring-only deck outside the project (gro of the schematics of commit d94e2cf with the extracted period counter, tt, a fixed 0.25 uA bias, 1 us of ringing, chgtol 2.5e-16, trtol 1.75, step capped at 1 ns) took 34,007 timepoints and 204 s at a 23.2 ns period, about 790 timepoints a period. The same deck with the taps, keepers and output inverters of stages 2 to 5 removed ran at 12.1 ns and took 35,342 timepoints and 203 s, about 425 a period. Each fast event (a stage, a Schmitt tap or its output inverter switching) costs about 26 to 30 timepoints at this tolerance, so the taps make up about half of the ring's cost. A reading runs the ring for about S tau, 3.7 us at tt plus X and Z, and S must stay near 1,000 for the resolution row, so the ring alone costs about 140,000 timepoints at a tolerance that reads S correctly, or about 70,000 if the taps of stages 2 to 5 were gated while the ring runs and the stages reloaded to keep tau. At the 10 to 30 ms a timepoint that the chain's 5,717 equations cost, that is still 12 to 35 CPU-minutes, against the 4-minute budget, which is listed as missed. Commit 0331079 has since held those taps while the ring runs, and a reading of the current chain has not been timed.
 
 **Inaccuracy bench that could not run.** The inaccuracy command writes its own decks, and its first run on the phase-read chain stopped three times. ngspice could not read $ROOT, which the included netlists use, because a command does not get it from signoff. With ROOT set, the kit buffers of the host pins were missing from the netlist that signoff hands to a command. With both, the logic's co-simulation loaded no design, because ngspice expands $ROOT in an include path but not inside a .model line. The bench now passes ROOT to ngspice, lists the two kit buffers among its cells and inlines the project's included files with the path written out (`tests/test_inaccuracy.py`). A deck that it builds now starts with the logic loaded, but no full run of the bench exists yet.
 
@@ -211,4 +217,4 @@ The block benches were run once outside CI at four corners that the locked ones 
 | N (`time_tb`) | 4.162 | 4.250 | 4.159 | 4.247 | 4.269 | 4.259 |
 | Worst count against window width, LSB (`time_tb`) | 0.77 | 0.70 | 0.78 | 0.93 | 0.71 | 0.93 |
 
-The ramp rows come from the gain-boosted source and the twin-ramp bench on commit 8d78c38, the others from commit 471e40a. The ramp's top slope ratio at ff_hot_low was 0.962 before. The PTAT loop's error at ff_hot_low is 876 uV against 546 uV at ff_hot, which belongs to the amplifier's offset. The `time_tb` rows come from commit 7c75396 at the locked corners and from the schematics of commit 8d78c38, which has the same time path, at the crossed ones. Every count there lies within one LSB of its window.
+The ramp rows come from the gain-boosted source and the twin-ramp bench on commit 8d78c38, the others from commit 471e40a. The ramp's top slope ratio at ff_hot_low was 0.962 before. The PTAT loop's error at ff_hot_low is 876 uV against 546 uV at ff_hot, which belongs to the amplifier's offset. The `time_tb` rows come from commit 7c75396 at the locked corners and from the schematics of commit 8d78c38, which has the same time path, at the crossed ones. Every count there lies within one LSB of its window. Commit 0331079 changed the ring, so the `time_tb` rows do not describe the current one.
