@@ -71,13 +71,13 @@ In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`)
 
 ## Results
 
-The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit a2f7d96 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the schematics of the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
+The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit 240cdb3 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the schematics of the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | ptat_phase_margin | at least 45 deg | 61.2 deg (tt), 61.6 (ss_cold), 62.6 (ff_hot) | CI | schematic |
 | bias_startup | at most 10 us | 0.66 us (tt), 0.76 (ss_cold), 0.61 (ff_hot) | CI | schematic |
-| ptat_startup | at most 10 us | 3.01 us (tt), 4.28 (ss_cold), 2.08 (ff_hot) | CI | schematic |
+| ptat_startup | at most 10 us | 3.01 us (tt), 4.29 (ss_cold), 2.09 (ff_hot) | CI | schematic |
 | ramp_boost_phase_margin (the project's own row) | at least 45 deg | 67.4 deg (tt), 66.8 (ss_cold), 70.6 (ff_hot) | CI | schematic |
 | reading_typical, reading_corners, resolution | within 2 C, within 10 C, at most 0.5 C a code | not read on the current schematics. The readings in the table below were taken on the ring before commit 0331079 and do not describe the current circuit | reading bench, outside CI | |
 | energy | at most 2 nJ | not measured | power bench, outside CI | |
@@ -162,6 +162,6 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 ## CI
 
-`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit a2f7d96, with an empty HOME, `.ci/run` took 41 s on 8 cores (`make check` 38 s) and ended SIGNOFF OPEN, with ptat_phase_margin (worst 61.2 deg), bias_startup (worst 0.76 us), ptat_startup (worst 4.29 us) and the own row ramp_boost_phase_margin (worst 66.8 deg) met at every corner and the planted fault caught.
+`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 240cdb3, with an empty HOME, `.ci/run` took 46 s on 8 cores (`make check` 43 s), passed the project's 51 tests and ended SIGNOFF OPEN, with ptat_phase_margin (worst 61.2 deg), bias_startup (worst 0.76 us), ptat_startup (worst 4.29 us) and the own row ramp_boost_phase_margin (worst 66.8 deg) met at every corner and the planted fault caught.
 
 CI holds the loop, startup and ramp loop benches and the planted fault. On the ring before commit 0331079 one transistor reading cost 70 to 90 CPU-minutes at the tolerances that read S correctly in the whole chain (design notes), against a budget of 4, and the current ring's reading has not been timed, so the reading, power, supply, first, steps and inaccuracy benches are in `benches/chain.toml` and run with `make reading`, `make power` and so on (`CORNER=ss_cold` picks a corner). Their rows stay on the pending list until they run in CI.
