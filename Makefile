@@ -62,11 +62,14 @@ signoff: all
 
 # one transistor reading at 27 C, typical corner
 reading-27: all
-	signoff sim benches/chain.toml reading --corner tt --at temp=27
+	signoff sim signoff/begonia.toml reading --corner tt --at temp=27
 
 # one chain bench at one corner while designing: make power CORNER=ss_cold
 CORNER ?= tt
-CHAIN := reading reading_tight power supply first steps inaccuracy
+CHAIN := reading_tight power supply first steps inaccuracy
+
+reading: all
+	signoff sim signoff/begonia.toml $@ --corner $(CORNER)
 
 $(CHAIN): all
 	signoff sim benches/chain.toml $@ --corner $(CORNER)
