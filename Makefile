@@ -66,9 +66,10 @@ reading-27: all
 
 # one chain bench at one corner while designing: make power CORNER=ss_cold
 CORNER ?= tt
-CHAIN := reading_tight power supply first steps inaccuracy
+CHAIN := reading_tight power steps inaccuracy
+SIGNED := reading supply first
 
-reading: all
+$(SIGNED): all
 	signoff sim signoff/begonia.toml $@ --corner $(CORNER)
 
 $(CHAIN): all

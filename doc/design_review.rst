@@ -33,10 +33,8 @@ coverage exists today. A bench named there that is still on the pending list
        clk cycles (20 us) counted from ramp release, flagged on the
        ``timed_out`` output.
      - Reading bench at ss_cold prints ``s_cross_us``; a timed-out reading
-       fails the post script. The S crossing came 6.54 us after release at
-       ss_cold and -40 C on the first circuit (commit 04c1278), within the
-       20 us time-out. The reading bench runs outside CI
-       (``benches/chain.toml``) for its cost.
+       fails the post script. The S crossing comes 6.34 us after release at
+       ss_cold and -40 C in CI, within the 20 us time-out.
    * - R2
      - The ramp was sized to 1.45 V while the highest crossing reached
        1.52 V, and its source needed 20 mV of saturation voltage at 1.62 V. A
@@ -61,7 +59,8 @@ coverage exists today. A bench named there that is still on the pending list
        steps with the LSB measured in the same run.
      - Steps bench (reversals, missing codes, ``code0_width_lsb``) at every
        corner. The bench is built but runs outside CI (pending). ``time_tb``
-       prints N (4.19 to 4.27 over corners, commit 73f9eab).
+       prints N (4.19 to 4.27 over corners on commit 73f9eab, 2.48 to 2.67
+       on commit 81ea558).
    * - R4
      - About 1 fC of Miller charge from a comparator trip moves the 1.6 pF
        ramp by about 0.3 mV (0.4 LSB) and always delays the second crossing,
@@ -91,7 +90,8 @@ coverage exists today. A bench named there that is still on the pending list
        period counter on one tap and runs about ten times fewer periods.
      - Energy row of the power bench, with the logic as mapped kit cells.
        The bench is built but runs outside CI (pending). ``time_tb`` gives
-       about 0.056 nJ for the ring and its taps over 120 periods.
+       about 0.056 nJ for the ring and its taps over 120 periods on the
+       first cut (commit bce7506).
    * - R7
      - A 12-bit synchronous counter closes at 2.62 ns with derate at
        ss_n40C_1v60, against 2.45 ns.
@@ -122,12 +122,11 @@ coverage exists today. A bench named there that is still on the pending list
      - medium
      - Runs recounted per row, mismatch samples at the typical corner only,
        planted faults aimed at the short benches.
-     - CI wall time, recorded in the README. Still open: on the ring before
-       commit 0331079 a transistor reading took about 70 CPU-minutes at the
-       only solver setting that counted correctly in the chain, not 4 (design
-       notes, D3), the current ring's reading has not been timed, so CI holds
-       the loop and startup benches, and the chain benches are make targets
-       in ``benches/chain.toml``.
+     - CI wall time, recorded in the README. Still open: a transistor
+       reading takes about 14 CPU-minutes at the kept setting, not 4 (D3), so
+       CI holds the reading bench with the block benches, and the supply,
+       first, steps, inaccuracy and power benches are make targets in
+       ``benches/chain.toml``.
    * - R11
      - Checked and sound: the extra VT ln(1 + I_D/I_V) in S scales mu by a
        constant, and the X and S pairs are centred within 11 to 19 mV.
@@ -166,7 +165,8 @@ coverage exists today. A bench named there that is still on the pending list
        ring is reset only from the next cycle on.
      - ``tests/count_decode_tb.sv`` (through ``pytest``) checks every count
        from 0 to 2,000 and the order of capture and reset on the RTL and on
-       the mapped cells. The reading and steps benches run outside CI.
+       the mapped cells. The reading bench runs in CI, and the steps bench
+       outside it.
    * - D2
      - A floating ring node leaks 1 to 2 nA at ff_hot, 0.25 to 0.45 V/us on
        5 fF. Between the reset and the window, and between the window and
@@ -195,7 +195,8 @@ coverage exists today. A bench named there that is still on the pending list
        setting tried lost a period count, but chgtol 1e-15 read S up to 1 %
        high and trtol 7 moved N by up to 0.11, and that ring cost about 26
        to 30 timepoints a fast event, about 140,000 a reading (design
-       notes). The current ring's reading has not been timed.
+       notes). On the current ring a reading at tt and 27 C takes 57,605
+       timepoints and 860 s at the kept setting, with 9 runs sharing 8 cores.
    * - D4
      - Counts cannot validate a solver setting: Z = floor(N), and X and S
        move by at most one count for any error of N in [-0.25, 0.75), so a
@@ -210,8 +211,7 @@ coverage exists today. A bench named there that is still on the pending list
        2.5e-16 and trtol 1.75 with the step capped at 1 ns within one, and N
        within 0.002, at tt and 27 C, ff_hot and 27 C and ss_cold and -40 C
        on the ring before commit 0331079. The run at 4 x tighter than the
-       kept setting is not made, and no comparison exists on the current
-       schematics. The cheaper chgtol 1e-15 with trtol 2, capped, fails
+       kept setting is not made on the current schematics (pending). The cheaper chgtol 1e-15 with trtol 2, capped, fails
        against its own 4 x tighter run at ff_hot (S 1097 against 1086)
        (design notes).
    * - P1

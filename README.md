@@ -79,31 +79,32 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | bias_startup | at most 10 us | 0.66 us (tt), 0.76 (ss_cold), 0.61 (ff_hot) | CI | schematic |
 | ptat_startup | at most 10 us | 3.01 us (tt), 4.29 (ss_cold), 2.09 (ff_hot) | CI | schematic |
 | ramp_boost_phase_margin (the project's own row) | at least 45 deg | 67.4 deg (tt), 66.8 (ss_cold), 70.6 (ff_hot) | CI | schematic |
-| reading_typical, reading_corners, resolution | within 2 C, within 10 C, at most 0.5 C a code | not read on the current schematics. The readings in the table below were taken on the ring before commit 0331079 and do not describe the current circuit | reading bench, outside CI | |
-| energy | at most 2 nJ | not measured | power bench, outside CI | |
+| reading_typical | within 2 C | +0.33 C at -40 C, -0.54 C at 27 C, +0.28 C at 125 C (tt) | CI | schematic |
+| reading_corners | within 10 C | -0.54 C (tt, 27 C), -4.83 C (ss_cold, -40 C), +0.34 C (ff_hot, 125 C) | CI | schematic |
+| resolution | at most 0.5 C a code | 0.340 C (tt), 0.346 (ss_cold), 0.381 (ff_hot), at 27 C | CI | schematic |
+| energy | at most 2 nJ | not measured: the power bench's run at tt was still running after 90 CPU-minutes | power bench, outside CI | |
 | standby | at most 50 nA | fails: ctoi has no power-down input, so with the bias off its starved delay stages are driven by nothing, settle near mid-supply and draw far more than 50 nA after a supply ramp with en low (design notes). The power bench, which judges the row, has not been run | power bench, outside CI | schematic |
-| inaccuracy, inaccuracy_mismatch | within 3 C | not measured: the bench could not run on the phase-read chain before its deck was mended (design notes), and no full run exists yet. It takes its trim code from one reading at code 64 by a formula that assumes a linear DAC, which the DAC is not (trim_in) | inaccuracy bench, outside CI | |
-| reversals, missing_codes | 0 | not measured | steps bench, outside CI | |
-| supply_shift | within 1 C | not measured: the first run at tt stopped at a 45-minute time-out, since raised | supply bench, outside CI | |
-| first_reading_time, first_reading_error | 50 us, 1 C | not measured: the first run at tt stopped at a 45-minute time-out, since raised; on the ring before commit 0331079, done came 24.3 us after enable at tt and 27 C, 29.0 us at ss_cold and -40 C and 22.8 us at ff_hot and 27 C (reading bench) | first bench, outside CI | |
+| inaccuracy | within 3 C | at tt only: +1.77 C at -40 C, +0.49 C at 125 C, trimmed to code 67 from -0.54 C at 27 C; ss_cold and ff_hot not run. The trim code comes from one reading at code 64 by a formula that assumes a linear DAC, which the DAC is not (trim_in) | inaccuracy bench at tt, outside CI, 8b3a6db | schematic |
+| inaccuracy_mismatch | within 3 C | fails: of two mismatch samples at tt and -40 C, one reads +8.62 C after trim (the other +1.97 C, with its trim clamped at code 0) | inaccuracy bench at tt, outside CI, 8b3a6db | schematic |
+| reversals, missing_codes | 0 | not measured: the steps bench cannot run as written, because its second transient reloads the logic's d_cosim instance, which fails (design notes) | steps bench, outside CI | |
+| supply_shift | within 1 C | +0.56 C (tt), +0.33 (ss_cold), +0.60 (ff_hot), from 1.62 to 1.98 V at 27 C | CI | schematic |
+| first_reading_time | at most 50 us | 24.3 us (tt), 29.0 (ss_cold), 22.0 (ff_hot) | CI | schematic |
+| first_reading_error | within 1 C | 0.00 C at every corner: the first reading equals one taken 200 us later, count for count | CI | schematic |
 | model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built | | |
 
-Whole-chain readings at code 64 ran outside CI with `signoff sim benches/chain.toml reading` at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), or with a copy of that deck at chgtol 2.5e-16 and trtol 1.75 with the step capped at 1 ns (T1, which also saved waveforms), with 4 to 9 runs sharing 8 cores, all on the schematics of commit 8d78c38. Commit 0331079 then held the taps of stages 2 to 5 and slowed the ring to about 3.5 ns, and left ctoi unchanged, so S, the resolution, tau, N and Z of the current schematics differ from this table and have not been read by the reading bench yet. The temperature uses the A and B of `benches/constants.json`, fitted by `scripts/fit_constants.py` from the three tt readings at the kept setting:
+The reading bench takes one reading from enable at code 64, with the logic in d_cosim, at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), which agrees with runs at 4 x tighter tolerances at ss_cold and ff_hot, while at tt the tighter run printed a d_cosim error and is not counted (design notes, pending). In CI it gives:
 
-| Commit run | Corner and temperature | Setting | Z | X | S | N | tau | Timepoints | Analysis time | Reading |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 93d02b6 | tt, -40 C | kept | 4 | -340 | 1194 | 4.234 | 3.760 ns | 217,588 | 5,714 s | -39.76 C |
-| 8d78c38 | tt, 27 C | kept | 4 | -126 | 1292 | 4.237 | 2.891 ns | 185,335 | 4,855 s | 26.59 C |
-| d94e2cf | tt, 27 C | T1 | 4 | -126 | 1291 | 4.237 | 2.892 ns | 175,269 | 4,784 s | 26.57 C |
-| 93d02b6 | tt, 125 C | kept | 4 | 237 | 1312 | 4.246 | 2.311 ns | 183,052 | 4,755 s | 125.16 C |
-| 93d02b6 | ss_cold, -40 C | kept | 4 | -330 | 1105 | 4.199 | 5.427 ns | 203,547 | 5,356 s | -44.68 C |
-| d94e2cf | ss_cold, -40 C | T1 | 4 | -330 | 1105 | 4.199 | 5.427 ns | 195,784 | 5,271 s | -44.68 C |
-| 93d02b6 | ss_cold, 27 C | kept | 4 | -132 | 1333 | 4.162 | 3.697 ns | 190,682 | 4,944 s | 26.06 C |
-| 93d02b6 | ff_hot, 27 C | kept | 4 | -105 | 1086 | 4.250 | 2.526 ns | 164,067 | 4,258 s | 26.89 C |
-| d94e2cf | ff_hot, 27 C | T1 | 4 | -105 | 1086 | 4.250 | 2.526 ns | 157,215 | 4,189 s | 26.89 C |
-| 93d02b6 | ff_hot, 125 C | kept | 4 | 194 | 1075 | 4.259 | 2.096 ns | 155,031 | 3,960 s | 125.10 C |
+| Corner and temperature | Z | X | S | N | tau | Timepoints | Reading |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C | 2 | -270 | 949 | 2.471 | 4.732 ns | 66,883 | -39.67 C |
+| tt, 27 C | 2 | -102 | 1042 | 2.487 | 3.585 ns | 57,605 | 26.46 C |
+| tt, 125 C | 2 | 194 | 1072 | 2.499 | 2.828 ns | 57,750 | 125.28 C |
+| ss_cold, -40 C | 2 | -256 | 856 | 2.477 | 7.016 ns | 66,945 | -44.83 C |
+| ss_cold, 27 C | 2 | -102 | 1024 | 2.470 | 4.815 ns | 58,316 | 25.85 C |
+| ff_hot, 27 C | 2 | -90 | 930 | 2.565 | 2.952 ns | 55,416 | 26.86 C |
+| ff_hot, 125 C | 2 | 169 | 933 | 2.581 | 2.417 ns | 52,992 | 125.34 C |
 
-A is 708.729 C and B -293.213 C, against 714.286 and -295.250 C from the first circuit. The straight line leaves residuals of +0.24, -0.41, +0.16 C at -40, 27 and 125 C, the curvature of VBE. On that ring, cheaper settings misread S by up to 1 % or lost period counts (design notes).
+The temperature uses A = 708.729 C and B = -293.213 C from `benches/constants.json`, which `scripts/fit_constants.py` fitted from three tt readings on the ring before commit 0331079 (commits 8d78c38 and 93d02b6). Z is 2, not the 4 that the design aims at, because ctoi was not retuned when that commit slowed the ring (pending).
 
 Block figures that the rows depend on:
 
@@ -130,7 +131,7 @@ The block benches were also run at four crossed corners (`make crossed`); the ta
 
 You need the tools that CI installs or finds (`.ci/run`): ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
-Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature. On the ring before commit 0331079 it took 70 to 90 minutes of one core, and the current ring's reading has not been timed:
+Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature (about 15 minutes of one core):
 
 ```
 make reading-27
@@ -146,17 +147,17 @@ make check
 
 ## Benches
 
-| Bench | Kind | Prints |
-|---|---|---|
-| reading | deck, logic in d_cosim | error_c, resolution_c, counts, S crossing time |
-| power | deck, logic as mapped kit cells, clk running | standby_na, energy_nj |
-| inaccuracy | command: a 27 C reading, the trim code from it, a reading at the row's temperature | error_c |
-| steps | deck, VTC inputs from 140 kohm, quarter-LSB steps with the LSB measured in the run | reversals, missing_codes, code0_width_lsb |
-| supply | deck, readings at 1.62 and 1.98 V in one run | shift_c |
-| first | deck, first reading and a reading 200 us later | time_us, error_c |
-| loop | deck, PTAT loop gain | phase_margin_deg |
-| startup | deck, from enable | bias_us, ptat_us |
-| ramp_loop_tb | deck, loop gain of the ramp source's gain-boost amplifier at two ramp levels | phase_margin_deg |
+| Bench | Kind | Prints | Run by |
+|---|---|---|---|
+| reading | deck, logic in d_cosim | error_c, resolution_c, counts, S crossing time | CI |
+| supply | deck, readings at 1.62 and 1.98 V in one run | shift_c | CI |
+| first | deck, first reading and a reading 200 us later | time_us, error_c | CI |
+| loop | deck, PTAT loop gain | phase_margin_deg | CI |
+| startup | deck, from enable | bias_us, ptat_us | CI |
+| ramp_loop_tb | deck, loop gain of the ramp source's gain-boost amplifier at two ramp levels | phase_margin_deg | CI |
+| power | deck, logic as mapped kit cells, clk running | standby_na, energy_nj | `make power` |
+| inaccuracy | command: a 27 C reading, the trim code from it, a reading at the row's temperature | error_c | `make inaccuracy` |
+| steps | deck, VTC inputs from 140 kohm, quarter-LSB steps with the LSB measured in the run | reversals, missing_codes, code0_width_lsb | `make steps` |
 
 Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md`, and the design review table is in `doc/design_review.rst`.
 
@@ -164,4 +165,4 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 `.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 240cdb3, with an empty HOME, `.ci/run` took 46 s on 8 cores (`make check` 43 s), passed the project's 51 tests and ended SIGNOFF OPEN, with ptat_phase_margin (worst 61.2 deg), bias_startup (worst 0.76 us), ptat_startup (worst 4.29 us) and the own row ramp_boost_phase_margin (worst 66.8 deg) met at every corner and the planted fault caught.
 
-CI holds the loop, startup and ramp loop benches and the planted fault. On the ring before commit 0331079 one transistor reading cost 70 to 90 CPU-minutes at the tolerances that read S correctly in the whole chain (design notes), against a budget of 4, and the current ring's reading has not been timed, so the reading, power, supply, first, steps and inaccuracy benches are in `benches/chain.toml` and run with `make reading`, `make power` and so on (`CORNER=ss_cold` picks a corner). Their rows stay on the pending list until they run in CI.
+CI holds the reading, supply and first benches, the loop, startup and ramp loop benches and the planted fault. A reading costs about 14 CPU-minutes at the kept setting, against the plan's budget of 4 (pending), so these benches take most of CI's time. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner), and their rows stay on the pending list: the steps bench cannot run as written, the inaccuracy bench needs about 13 CPU-hours at three corners with its mismatch samples, and the power bench's run at tt was still running after 90 CPU-minutes.
