@@ -58,8 +58,9 @@ coverage exists today. A bench named there that is still on the pending list
        comparator offset under 1/4 LSB; steps bench sweeps in quarter-LSB
        steps with the LSB measured in the same run.
      - Steps bench (reversals, missing codes, ``code0_width_lsb``) at every
-       corner. The bench is built but runs outside CI (pending). ``time_tb``
-       prints N (4.19 to 4.27 over corners on commit 73f9eab, 2.48 to 2.67
+       corner. The bench is outside CI and cannot run as written, because
+       its second transient reloads the logic's d_cosim instance (pending).
+       ``time_tb`` prints N (4.19 to 4.27 over corners on commit 73f9eab, 2.48 to 2.67
        on commit 81ea558).
    * - R4
      - About 1 fC of Miller charge from a comparator trip moves the 1.6 pF
@@ -123,10 +124,10 @@ coverage exists today. A bench named there that is still on the pending list
      - Runs recounted per row, mismatch samples at the typical corner only,
        planted faults aimed at the short benches.
      - CI wall time, recorded in the README. Still open: a transistor
-       reading takes about 14 CPU-minutes at the kept setting, not 4 (D3), so
-       CI holds the reading bench with the block benches, and the supply,
-       first, steps, inaccuracy and power benches are make targets in
-       ``benches/chain.toml``.
+       reading takes 13 to 22 CPU-minutes at the kept setting, not 4 (D3), so
+       CI holds the reading, supply and first benches with the block
+       benches and takes 63 minutes, and the steps, inaccuracy and power
+       benches are make targets in ``benches/chain.toml`` (pending).
    * - R11
      - Checked and sound: the extra VT ln(1 + I_D/I_V) in S scales mu by a
        constant, and the X and S pairs are centred within 11 to 19 mV.

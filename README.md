@@ -71,7 +71,7 @@ In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`)
 
 ## Results
 
-The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit 240cdb3 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the schematics of the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
+The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit 1fe1c52 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the schematics of the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | reading_typical | within 2 C | +0.33 C at -40 C, -0.54 C at 27 C, +0.28 C at 125 C (tt) | CI | schematic |
 | reading_corners | within 10 C | -0.54 C (tt, 27 C), -4.83 C (ss_cold, -40 C), +0.34 C (ff_hot, 125 C) | CI | schematic |
 | resolution | at most 0.5 C a code | 0.340 C (tt), 0.346 (ss_cold), 0.381 (ff_hot), at 27 C | CI | schematic |
-| energy | at most 2 nJ | not measured: the power bench's run at tt was still running after 90 CPU-minutes | power bench, outside CI | |
+| energy | at most 2 nJ | not measured: the power bench's run at tt was stopped unfinished after about 160 CPU-minutes | power bench, outside CI | |
 | standby | at most 50 nA | fails: ctoi has no power-down input, so with the bias off its starved delay stages are driven by nothing, settle near mid-supply and draw far more than 50 nA after a supply ramp with en low (design notes). The power bench, which judges the row, has not been run | power bench, outside CI | schematic |
 | inaccuracy | within 3 C | at tt only: +1.77 C at -40 C, +0.49 C at 125 C, trimmed to code 67 from -0.54 C at 27 C; ss_cold and ff_hot not run. The trim code comes from one reading at code 64 by a formula that assumes a linear DAC, which the DAC is not (trim_in) | inaccuracy bench at tt, outside CI, 8b3a6db | schematic |
 | inaccuracy_mismatch | within 3 C | fails: of two mismatch samples at tt and -40 C, one reads +8.62 C after trim (the other +1.97 C, with its trim clamped at code 0) | inaccuracy bench at tt, outside CI, 8b3a6db | schematic |
@@ -131,7 +131,7 @@ The block benches were also run at four crossed corners (`make crossed`); the ta
 
 You need the tools that CI installs or finds (`.ci/run`): ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
-Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature (about 15 minutes of one core):
+Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature (13 to 22 minutes of one core):
 
 ```
 make reading-27
@@ -163,6 +163,6 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 ## CI
 
-`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 240cdb3, with an empty HOME, `.ci/run` took 46 s on 8 cores (`make check` 43 s), passed the project's 51 tests and ended SIGNOFF OPEN, with ptat_phase_margin (worst 61.2 deg), bias_startup (worst 0.76 us), ptat_startup (worst 4.29 us) and the own row ramp_boost_phase_margin (worst 66.8 deg) met at every corner and the planted fault caught.
+`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 1fe1c52, with an empty HOME, `.ci/run` took 63 minutes on 8 cores, with one other ngspice run sharing the machine (`make check` 3,758 s), passed the project's 51 tests and ended SIGNOFF OPEN. It met reading_typical, reading_corners, resolution, supply_shift, first_reading_time, first_reading_error, ptat_phase_margin, bias_startup, ptat_startup and the own row ramp_boost_phase_margin at every corner that they name, and caught the planted fault. That is over the plan's 60 minutes (pending).
 
-CI holds the reading, supply and first benches, the loop, startup and ramp loop benches and the planted fault. A reading costs about 14 CPU-minutes at the kept setting, against the plan's budget of 4 (pending), so these benches take most of CI's time. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner), and their rows stay on the pending list: the steps bench cannot run as written, the inaccuracy bench needs about 13 CPU-hours at three corners with its mismatch samples, and the power bench's run at tt was still running after 90 CPU-minutes.
+CI holds the reading, supply and first benches, the loop, startup and ramp loop benches and the planted fault. A reading costs 1,035 to 1,294 s of analysis in CI, with 9 runs sharing 8 cores, and a supply or first run 2,026 to 2,589 s, against the plan's budget of 4 CPU-minutes a reading (pending), so these benches take nearly all of CI's time. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner), and their rows stay on the pending list: the steps bench cannot run as written, the inaccuracy bench needs about 13 CPU-hours at three corners with its mismatch samples, and the power bench's run at tt was stopped unfinished after about 160 CPU-minutes.

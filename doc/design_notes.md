@@ -153,7 +153,7 @@ At 1e-15 the counts are wrong: Z = 24 is four stage delays and two whole periods
 
 Each of these runs took 39,000 to 50,000 timepoints and 1,360 to 2,480 s with 8 to 13 runs sharing 8 cores, so a correct reading at chgtol 1e-15 would cost about 25 CPU-minutes, still six times the budget. The flops fail only where the solver steps across a whole clock edge of the ripple chain, which a quiet spell before the window invites, and which trtol = 7 allows. `benches/options.inc` therefore stays at chgtol 1e-16 with trtol 1, the one setting whose reading at tt and 27 C agrees with a tighter run (X -118, S 1202, N 4.244 against X -118, S 1201, N 4.236 at chgtol 2.5e-16 and trtol 1.75 with the extracted cells, 144,578 timepoints). Its comparison at ss_cold and ff_hot is not made yet, and neither is one at 4 x tighter than itself. A smooth clk (a tanh of a sine, no breakpoints) cut the accepted timepoints of the 12 us wake from 34 to 22 a clk cycle (a wake-only copy of the reading deck at tt on the schematics of commit 661f361 with the extracted counter cells), but raised the Newton iterations by half and the analysis time from 87 to 121 s, so the pulse clk stays. Reaching the 4-minute budget needs a ring whose stage transitions fire fewer fast events, or fewer ring periods a reading, and a period counter that tolerates a coarse step.
 
-The reading, supply, first, steps, inaccuracy and power benches therefore stay out of CI (`benches/chain.toml`), and their rows stay on the pending list.
+The reading, supply, first, steps, inaccuracy and power benches therefore stayed out of CI on that ring. On the held-tap ring the reading, supply and first benches run in CI (below).
 
 **Phase-read chain at 125 C and at the fast process (open).** The failures that earlier runs showed at tt at -40 and 125 C and at ff_hot were the period counter's flops changing state in the simulation, not the circuit: on the saved waveforms of the second attempt at tt at -40 and 125 C, each wrong count comes with a window after which the counter holds a value other than the number of p0 rises in it. Readings on the netlists of commit 0fa3e26 (extracted counter cells with their wiring, the old ramp source, no charge-return device):
 
