@@ -163,6 +163,6 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 ## CI
 
-`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 1fe1c52, with an empty HOME, `.ci/run` took 63 minutes on 8 cores, with one other ngspice run sharing the machine (`make check` 3,758 s), passed the project's 51 tests and ended SIGNOFF OPEN. It met reading_typical, reading_corners, resolution, supply_shift, first_reading_time, first_reading_error, ptat_phase_margin, bias_startup, ptat_startup and the own row ramp_boost_phase_margin at every corner that they name, and caught the planted fault. That is over the plan's 60 minutes (pending).
+`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 1fe1c52, with an empty HOME, `.ci/run` took 63 minutes on 8 cores, with one other ngspice run sharing the machine (`make check` 3,758 s), passed the project's 51 tests and ended SIGNOFF OPEN. It met reading_typical, reading_corners, resolution, supply_shift, first_reading_time, first_reading_error, ptat_phase_margin, bias_startup, ptat_startup and the own row ramp_boost_phase_margin at every corner that they name, and caught the planted fault. A second run, on a clean clone of commit be544c1 with nothing else running, took 57 minutes (`make check` 3,442 s) with the same figures. Both are far over the 30 minutes that the specification aims at (pending).
 
 CI holds the reading, supply and first benches, the loop, startup and ramp loop benches and the planted fault. A reading costs 1,035 to 1,294 s of analysis in CI, with 9 runs sharing 8 cores, and a supply or first run 2,026 to 2,589 s, against the plan's budget of 4 CPU-minutes a reading (pending), so these benches take nearly all of CI's time. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner), and their rows stay on the pending list: the steps bench cannot run as written, the inaccuracy bench needs about 13 CPU-hours at three corners with its mismatch samples, and the power bench's run at tt was stopped unfinished after about 160 CPU-minutes.
