@@ -1,7 +1,7 @@
 front end block bench
 
 .param code=64 modex=1 modes=0
-.option method=gear
+.option method=gear reltol=1e-5
 
 * supply ramp, enable at 2 us
 vsup vdd 0 pwl(0 0 0.5u {vdd})
@@ -47,10 +47,11 @@ xrref rref 0 0 sky130_fd_pr__res_high_po W=1 L=27 mult=1
 
 .control
 save v(sense_a) v(sense_b) v(xfe.q8e) v(xfe.e) v(xfe.rt) v(xfe.rb) v(vp) v(vn) v(rref)
-compose codes values 0 64 127 64 127
-compose xmode values 1 1 1 0 0
+* single bits give the DAC's weights, 63 its major carry
+compose codes values 0 1 2 4 8 16 32 64 63 127 64 127
+compose xmode values 1 1 1 1 1 1 1 1 1 1 0 0
 let run = 0
-while run < 5
+while run < 12
   let c = codes[run]
   let mx = xmode[run]
   let ms = 1 - mx
@@ -85,6 +86,7 @@ while run < 5
   let vp_mv = vvp * 1e3
   let vn_mv = vvn * 1e3
   if mx > 0.5
+    set a_x_$&c = "$&ratio"
     let rsw = vbot / (id_ua * 1e-6)
     echo "x_a_mv_code$&c = $&node_mv"
     echo "x_a_code$&c = $&ratio"
@@ -109,5 +111,35 @@ while run < 5
   end
   let run = run + 1
 end
+
+* trim DAC weights in steps of the mean code, and its carries
+* A carry is the step from code 2^k - 1 to 2^k, built from the single-bit weights.
+let a_0 = $a_x_0
+let a_63 = $a_x_63
+let a_64 = $a_x_64
+let a_127 = $a_x_127
+let dac_step = (a_127 - a_0) / 127
+let dac_step_pct = dac_step / a_64 * 100
+compose weights values $a_x_1 $a_x_2 $a_x_4 $a_x_8 $a_x_16 $a_x_32 $a_x_64
+let weights = (weights - a_0) / dac_step
+let below = 0
+let carry_min = 1e3
+foreach k 0 1 2 3 4 5 6
+  let weight = weights[$k]
+  echo "dac_steps_bit$k = $&weight"
+  let carry = weight - below
+  if carry < carry_min
+    let carry_min = carry
+  end
+  let below = below + weight
+end
+let carry_63_64 = (a_64 - a_63) / dac_step
+let range_low_pct = (a_0 / a_64 - 1) * 100
+let range_high_pct = (a_127 / a_64 - 1) * 100
+echo "dac_step_pct = $&dac_step_pct"
+echo "dac_carry_min_steps = $&carry_min"
+echo "dac_carry_63_64_steps = $&carry_63_64"
+echo "trim_range_low_pct = $&range_low_pct"
+echo "trim_range_high_pct = $&range_high_pct"
 .endc
 .end

@@ -28,7 +28,7 @@ The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `
 |---|---|---|
 | bias | xschem/bias.sch | Beta-multiplier reference with one-shot start-up, five 0.25 uA outputs |
 | ptat_amp | xschem/ptat_amp.sch | Amplifier of the PTAT loop, with the loop's start-up |
-| frontend | xschem/frontend.sch | 1:8 pnp_05v5 core, Qv, R1 and R2 in res_high_po, 7-bit trim DAC, pair select. The DAC is not monotonic (code 63 gives a larger a than code 64), so its code is found by a search, as trim_in describes |
+| frontend | xschem/frontend.sch | 1:8 pnp_05v5 core, Qv, R1 and R2 in res_high_po, 7-bit trim DAC, pair select. The DAC is monotonic at 27 C at every corner, about 0.1 % of a a code, +-6.7 % in all |
 | vtc_ramp | xschem/vtc_ramp.sch | Ramp on cap_mim_m3_1 from a gain-boosted cascoded lvt source |
 | vtc_comp | xschem/vtc_comp.sch | AC-coupled, auto-zeroed threshold comparator (two copies) |
 | tcomp | xschem/tcomp.sch | Time comparator that stores which comparator fired first |
@@ -62,7 +62,7 @@ In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`)
 | clk | input | Sequencer clock, 4 MHz; it may run while en is low |
 | en | input | A rising edge wakes the sensor and takes one reading; low powers every block down and holds the logic in reset. Hold en low until vdd is within 1.62 to 1.98 V, and take it low again after vdd has fallen below 1.62 V, because the reference starts only when en rises with the supply up |
 | start | input | A pulse while en is high takes another reading without the wake-up wait |
-| trim_in[6:0] | input | Trim code held by the host. The trim DAC is not monotonic (code 63 gives a larger a than code 64), so find the code by a search over readings, bit by bit from code 64, never by interpolation |
+| trim_in[6:0] | input | Trim code held by the host. Each code raises a by about 0.1 %; trim at 27 C, where the DAC is monotonic at every corner |
 | cal, expected[15:0] | input | Reserved for the trim search, which is not built yet |
 | x[12:0], s[11:0], z[11:0] | output | Signed X, S and Z of the last reading, valid until en falls |
 | done | output | High for one clk cycle when a reading is complete |
