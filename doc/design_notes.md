@@ -12,9 +12,9 @@ Each entry is a design failure met on the way, with its cause and the fix. The f
 
 **DAC bits too strong.** Bits scaled by W/L alone spanned +-12 % instead of +-6 %, because narrow devices carry more current per square. The low bits were lengthened, and bits 0 and 1 are series stacks of 13.2 um devices, since L = 24 um is past the longest pfet model bin ("could not find a valid modelname").
 
-**Trim DAC not monotonic.** The bit weights did not follow W/L. A copy of `frontend_tb` at tt with codes 0, each bit alone, 31, 63, 95 and 96 in X mode (commit 81ea558) moves a from code 0 by 1.7, 3.4, 7.0, 13.3, 22.0, 21.0 and 58.6 mean code steps for bits 0 to 6 (a mean step is 0.00956, from a = 9.929 at code 0 to 11.144 at code 127), against 1 to 64. Bit 5 (W = 1.12 um) weighs about as much as bit 4 (W = 0.56 um) at the same L = 4.4 um, and bits 0 to 3 are narrow long devices or stacks, whose current per square differs from that of the wider bits. So code 63 gives a 9.9 mean steps above code 64, and codes 31 and 95 give a 26.4 steps above codes 32 and 96. The weights add (code 63 reads as the sum of bits 0 to 5 within 0.01 mean steps), and every bit weighs at most the bits below it together plus bit 0 (bit 2 exceeds that by 0.12 mean steps), so a search that sets the bits one at a time from code 64 and compares readings lands within about two mean steps of any target. A code interpolated from one reading at code 64 can land tens of mean steps away, several degrees. `frontend_tb` now sweeps every bit alone and code 63, with reltol 1e-5, and prints each bit's weight in mean steps and the smallest rise at a carry (`dac_carry_min_steps`), which the own row trim_dac_monotonic holds above zero at 27 C at every corner. On the old DAC it read -26.4 steps at tt, -45.7 at ss and -12.0 at ff at their own temperatures (commit 00569b6 schematics). Bits 3 to 6 are now 1, 2, 4 and 8 units of one geometry (W = 2.4 um, L = 11 um), so their ratios are exact. Eight-unit stacks of that geometry for the low bits read bit 0 at 0.11 to 1.39 steps, because each internal node of a stack of nA sources charges for tens of us, longer than the 20 us bench or the 12 us wake, and the unsettled stack pulled pg and moved the loop error by 20 uV. Single devices of W = 0.42 to 1.2 um at L = 12 read 5.1 to 6.3 steps for weights of 1 to 4, because narrow devices run strong, and the model has no bin past L = 20 um. Bits 2 to 0 are therefore narrow 20 um devices, one, two and four in series (short stacks of small gates settle in a few us). At 27 C the weights are 0.99, 2.01, 4.10, 8.00, 15.99, 31.98 and 63.94 steps at tt, the smallest carry 0.86, 0.23 and 0.91 steps at tt, ss and ff, the step 0.105 % of a and the range -6.7 to +6.6 % (frontend_tb, this commit). The fixed part went from 2 x 36.9 to 2 x 36.36 um, so a at code 64 stays at 10.49 in X at tt (10.4892 before, 10.4915 now) and 10.35 in S. The larger DAC adds about 400 um2 of gate to pg, which slowed the PTAT start-up at ss_cold from 4.29 to 7.06 us (limit 10 us) and brought the phase margin to 52.5 to 54.3 deg (`startup`, `loop`).
+**Trim DAC not monotonic.** The bit weights did not follow W/L. A copy of `frontend_tb` at tt with codes 0, each bit alone, 31, 63, 95 and 96 in X mode (commit 81ea558) moves a from code 0 by 1.7, 3.4, 7.0, 13.3, 22.0, 21.0 and 58.6 mean code steps for bits 0 to 6 (a mean step is 0.00956, from a = 9.929 at code 0 to 11.144 at code 127), against 1 to 64. Bit 5 (W = 1.12 um) weighs about as much as bit 4 (W = 0.56 um) at the same L = 4.4 um, and bits 0 to 3 are narrow long devices or stacks, whose current per square differs from that of the wider bits. So code 63 gives a 9.9 mean steps above code 64, and codes 31 and 95 give a 26.4 steps above codes 32 and 96. The weights add (code 63 reads as the sum of bits 0 to 5 within 0.01 mean steps), and every bit weighs at most the bits below it together plus bit 0 (bit 2 exceeds that by 0.12 mean steps), so a search that sets the bits one at a time from code 64 and compares readings lands within about two mean steps of any target. A code interpolated from one reading at code 64 can land tens of mean steps away, several degrees. `frontend_tb` now sweeps every bit alone and code 63, with reltol 1e-5, and prints each bit's weight in mean steps and the smallest rise at a carry (`dac_carry_min_steps`), which the own row trim_dac_monotonic holds above zero at 27 C at every corner. On the old DAC it read -26.4 steps at tt, -45.7 at ss and -12.0 at ff at their own temperatures (commit 00569b6 schematics). Bits 3 to 6 are now 1, 2, 4 and 8 units of one geometry (W = 2.4 um, L = 11 um), so their ratios are exact. Eight-unit stacks of that geometry for the low bits read bit 0 at 0.11 to 1.39 steps, because each internal node of a stack of nA sources charges for tens of us, longer than the 20 us bench or the 12 us wake, and the unsettled stack pulled pg and moved the loop error by 20 uV. Single devices of W = 0.42 to 1.2 um at L = 12 read 5.1 to 6.3 steps for weights of 1 to 4, because narrow devices run strong, and the model has no bin past L = 20 um. Bits 2 to 0 are therefore narrow 20 um devices, one, two and four in series (short stacks of small gates settle in a few us). At 27 C the weights are 0.99, 2.01, 4.10, 8.00, 15.99, 31.98 and 63.94 steps at tt, the smallest carry 0.86, 0.23 and 0.91 steps at tt, ss and ff, the step 0.105 % of a and the range -6.7 to +6.6 % (frontend_tb on the schematics of commit 2fea436). The fixed part went from 2 x 36.9 to 2 x 36.36 um, so a at code 64 stays at 10.49 in X at tt (10.4892 before, 10.4915 now) and 10.35 in S. The larger DAC adds about 400 um2 of gate to pg, which slowed the PTAT start-up at ss_cold from 4.29 to 7.06 us (limit 10 us) and brought the phase margin to 52.5 to 54.3 deg (`startup`, `loop`, commit 2fea436).
 
-**Trim DAC against temperature (open).** The DAC's units run in moderate inversion at L = 11 and 20 um against the W = 40, L = 2 mirror, so its share of I_D does not track the mirror over temperature: the trim range is +-6.7 % at 27 C, -7.6 to +8.5 % at ss and -40 C and about +-5.1 % at ff and 125 C (frontend_tb, this commit), and the old DAC moved the same way (-4.0 to +3.6 % at ff and 125 C). At code 64 the drift is part of the reading that A and B were fitted to, but a trimmed code c moves a by about (c - 64) x 0.1 % x 20 % between 27 C and either end, about 0.2 % for 10 codes, which reaches the inaccuracy rows. At -40 C the narrow low bits also run strong enough that the DAC is not monotonic there (-6.9 steps), which does not affect a trim made at 27 C. A DAC of units in the mirror's own geometry, or one that divides a mirror unit, would track.
+**Trim DAC against temperature (open).** The DAC's units run in moderate inversion at L = 11 and 20 um against the W = 40, L = 2 mirror, so its share of I_D does not track the mirror over temperature: the trim range is +-6.7 % at 27 C, -7.6 to +8.5 % at ss and -40 C and about +-5.1 % at ff and 125 C (frontend_tb on the schematics of commit 2fea436), and the old DAC moved the same way (-4.0 to +3.6 % at ff and 125 C). At code 64 the drift is part of the reading that A and B were fitted to, but a trimmed code c moves a by about (c - 64) x 0.1 % x 20 % between 27 C and either end, about 0.2 % for 10 codes, which reaches the inaccuracy rows. At -40 C the narrow low bits also run strong enough that the DAC is not monotonic there (-6.9 steps), which does not affect a trim made at 27 C. A DAC of units in the mirror's own geometry, or one that divides a mirror unit, would track.
 
 **R2 switch to E.** The switch is an nfet and pfet pair of regular devices, not lvt, so that its off-leakage does not pull current out of E at 125 C. It measures 148 ohm in S mode and 225 ohm for the ground switch in X mode at tt, against 400 ohm allowed.
 
