@@ -6,7 +6,7 @@ CELLS := bias ptat_amp frontend vtc_ramp vtc_comp tcomp ctoi gro
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlist logic gates bench check test signoff reading-27 reading reading_tight power supply first steps inaccuracy crossed clean
+.PHONY: all netlist logic gates bench check test signoff reading-27 reading reading_tight power supply first steps inaccuracy crossed flow clean
 
 all: netlist logic gates bench
 
@@ -80,6 +80,10 @@ CROSSED := ss_cold_high,ff_hot_low,ff_rc_high,ss_rc_low
 
 crossed: netlist
 	signoff sim benches/crossed.toml bias_tb frontend_tb vtc_tb time_tb ramp_loop_tb loop startup --corner $(CROSSED)
+
+# the logic through the stock flow, timed at the slow and fast libraries
+flow:
+	$(PYTHON) flow/run_flow.py
 
 clean:
 	rm -rf build

@@ -37,7 +37,7 @@ The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `
 | sensor_analog, time_path, control_buffers | spice/ | Hand-written levels above the leaves |
 | logic | rtl/ | Sequencer, period counter and phase decoder, in SystemVerilog |
 
-The trim search, the real-number model, the drawn front end, the OpenROAD flow and the tester procedure are not built yet. They are listed in `signoff/pending`.
+The trim search, the real-number model, the drawn front end and the tester procedure are not built yet. They are listed in `signoff/pending`.
 
 ## Logic
 
@@ -90,7 +90,9 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | supply_shift | within 1 C | +0.56 C (tt), +0.33 (ss_cold), +0.60 (ff_hot), from 1.62 to 1.98 V at 27 C | CI | schematic |
 | first_reading_time | at most 50 us | 24.3 us (tt), 29.0 (ss_cold), 22.0 (ff_hot) | CI | schematic |
 | first_reading_error | within 1 C | 0.00 C at every corner: the first reading equals one taken 200 us later, count for count | CI | schematic |
-| model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built | | |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 15.86 ns setup, 0.17 ns hold, worst of ss at -40 and 100 C, 1.60 V and ff at -40 and 100 C, 1.95 V, with a 5 % derate | flow bench, d0c1e5e | routed layout of the logic |
+| flow_violations | 0 | 0 routing DRC markers, 0 antenna violations | flow bench, d0c1e5e | routed layout of the logic |
+| model_agreement, logic_bench, logic_reset | see the specification | not built | | |
 
 The reading bench takes one reading from enable at code 64, with the logic in d_cosim, at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), which agrees with runs at 4 x tighter tolerances at ss_cold and ff_hot, while at tt the tighter run printed a d_cosim error and is not counted (design notes, pending). In CI it gives:
 
@@ -129,7 +131,7 @@ The block benches were also run at four crossed corners (`make crossed`); the ta
 
 ## Running it
 
-You need the tools that CI installs or finds (`.ci/run`): ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+You need the tools that CI installs or finds (`.ci/run`): ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature (13 to 22 minutes of one core):
 
