@@ -90,8 +90,8 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | supply_shift | within 1 C | +0.56 C (tt), +0.33 (ss_cold), +0.60 (ff_hot), from 1.62 to 1.98 V at 27 C | CI | schematic |
 | first_reading_time | at most 50 us | 24.3 us (tt), 29.0 (ss_cold), 22.0 (ff_hot) | CI | schematic |
 | first_reading_error | within 1 C | 0.00 C at every corner: the first reading equals one taken 200 us later, count for count | CI | schematic |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 15.86 ns setup, 0.17 ns hold, worst of ss at -40 and 100 C, 1.60 V and ff at -40 and 100 C, 1.95 V, with a 5 % derate | flow bench, d0c1e5e | routed layout of the logic |
-| flow_violations | 0 | 0 routing DRC markers, 0 antenna violations | flow bench, d0c1e5e | routed layout of the logic |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 15.86 ns setup, 0.17 ns hold, worst of ss at -40 and 100 C, 1.60 V and ff at -40 and 100 C, 1.95 V, with a 5 % derate | flow bench, 3d65a95 | routed layout of the logic |
+| flow_violations | 0 | 0 routing DRC markers, 0 antenna violations | flow bench, 3d65a95 | routed layout of the logic |
 | model_agreement, logic_bench, logic_reset | see the specification | not built | | |
 
 The reading bench takes one reading from enable at code 64, with the logic in d_cosim, at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), which agrees with runs at 4 x tighter tolerances at ss_cold and ff_hot, while at tt the tighter run printed a d_cosim error and is not counted (design notes, pending). In CI it gives:
