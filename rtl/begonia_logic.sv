@@ -38,14 +38,19 @@ module begonia_logic (
     // gate clk with en so that no flop toggles while powered down
     assign gated_clk = clk & en;
 
+    // Form the resets in always_comb, which runs once at time zero. An en that
+    // starts low gives no edge, and the flops must still see their reset.
+    logic en_low;
+    always_comb en_low = ~en;
+
     // release reset through two flops
-    always_ff @(posedge gated_clk or negedge en)
-        if (!en) wake_sync <= 2'b00;
-        else     wake_sync <= {wake_sync[0], 1'b1};
+    always_ff @(posedge gated_clk or posedge en_low)
+        if (en_low) wake_sync <= 2'b00;
+        else        wake_sync <= {wake_sync[0], 1'b1};
 
     // qualify with en so that reset holds from power-up, before any edge
-    assign rst_n = en & wake_sync[1];
-    assign pd    = ~rst_n;
+    always_comb rst_n = en & wake_sync[1];
+    assign pd = ~rst_n;
 
     // Count p0 rises on the tap itself. The counter is read only after the
     // window has closed and the ring has stopped, so it needs no synchronizer.

@@ -118,7 +118,7 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Steps bench and Icarus.** The steps bench's step counter was a second Icarus design beside the logic, which ngspice cannot load. Its index is now six XSPICE toggle flops. A second `tran` in the same ngspice process, with or without `reset`, still reloads d_cosim and fails with "This VVP simulation has already run", after which the logic has no ports, so the bench must take its LSB from a separate ngspice run or within one `tran`.
 
-**Power-down unknown after enable (open).** In d_cosim, en reaches Icarus low at time zero with no falling edge, so the wake synchronizer stays unknown, and from en's rise until the first clk edge pd sits at the bridge's undefined level (vdd/2) instead of high (seen in a Z-only copy of the reading deck on the merged logic). In hardware the reset is a level and the flops start cleared. The logic's reset test will have to give en a falling edge or reset the synchronizer on the level of en.
+**Power-down unknown after enable.** In d_cosim, en reaches Icarus low at time zero with no falling edge, so the wake synchronizer stays unknown, and from en's rise until the first clk edge pd sits at the bridge's undefined level (vdd/2) instead of high (seen in a Z-only copy of the reading deck on the merged logic). In hardware the reset is a level and the flops start cleared. The resets are now formed in always_comb, which runs once at time zero, and the wake flops clear on the rising edge of en_low = ~en, so a reset that starts asserted reaches every flop in simulation as it does in silicon. The reset bench (`benches/logic/reset_tb.sv`, bench logic, row logic_reset) starts every input low by declaration, which gives no edge at time zero, and counts the output bits that are ever unknown between clk edges over two wakes: 46 before the change (X, S, Z, done and timed_out while en was low) and 0 after it. The planted fault wake_reset_edge puts the old falling-edge clear back, and leaves pd unknown for two clk cycles after en rises.
 
 **Simulation time of a reading.** The plan budgets one whole-chain reading at tt at 4 CPU-minutes. The first circuit took 65 to 95 CPU-minutes, and the phase-read ring before commit 0331079, which ran about ten times fewer periods, still took about 36. Every figure below is ngspice's own analysis time from `rusage all`, with 7 to 11 runs sharing 8 cores, so the times carry perhaps 30 % of load noise; the timepoint and iteration counts do not.
 
