@@ -11,7 +11,7 @@ xcmpn pd_b ib_cmpn vn ramp track_b tinn vdd vss vtc_comp
 
 * order, offset injection and ring
 xtcmp tinp tinn ring_rst_b sign vdd vss tcomp
-xctoi tinp tinn zero_b vbn vbp window vdd vss ctoi
+xctoi pd_b tinp tinn zero_b vbn vbp window vdd vss ctoi
 xgro  window ring_rst_b ib_ring vbn vbp p4 p3 p2 p1 p0 vdd vss gro
 
 * estimated wiring of the taps to the logic

@@ -76,8 +76,9 @@ xbtinn tinn_s 0 0 vbench vbench tinn sky130_fd_sc_hd__buf_2
 xbrst rst_s 0 0 vbench vbench rst sky130_fd_sc_hd__buf_2
 xbzero zero_s 0 0 vbench vbench zero sky130_fd_sc_hd__buf_2
 
-* place the blocks
-xctoi tinp tinn zero vbn vbp window vdut 0 ctoi
+* place the blocks, ctoi awake
+Vpd pd 0 0
+xctoi pd tinp tinn zero vbn vbp window vdut 0 ctoi
 xgro window rst ib vbn vbp p4 p3 p2 p1 p0 vring 0 gro
 
 .control
