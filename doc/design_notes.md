@@ -102,9 +102,18 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **time_tb without the kit-cell counter.** `time_tb` now counts the rises of p0 from the waveform and decodes the taps 260 ns after each window, as the logic does. Counts taken from the waveform came out as 126.000001, so the decode loop ran one conversion too far and then read past a vector's end, which crashed ngspice. Counts are rounded and indices are guarded. At ss_cold the +20 LSB calibration window held only two rises of p0, so the first pass starts from a 5 ns LSB.
 
-**Offset injection behind the slower ring (open).** Commit 0331079 slowed the ring from 2.84 to 3.55 ns at tt in `time_tb` (commits 7c75396 and 81ea558) and left ctoi as it was, so Tcom no longer spans the 4.25 stage delays that the design review aims at (C1). `time_tb` on commit 81ea558 reads N = 2.48 at tt, 2.52 at ss_cold and 2.67 at ff_hot, with tau 3.552, 4.491 and 3.556 ns, the worst count 0.83, 0.90 and 0.67 LSB and every code of a period 0.78 to 1.28 LSB wide. So Z is 2 where the design expects 4, and code 0 of X, which is 2 (1 - N + Z) LSB wide, narrows from the planned 1.5 LSB to about 1.0 at tt and ss_cold and 0.66 at ff_hot, where a quarter-LSB step can miss it. The replicas in ctoi must be rebuilt from the current ring stage, with its gate devices, tap input and dummy loads, and the line lengthened to bring N back to 4.25.
+**Offset injection behind the slower ring.** Commit 0331079 slowed the ring from 2.84 to 3.55 ns at tt in `time_tb` (commits 7c75396 and 81ea558) and left ctoi as it was, so Tcom no longer spans the 4.25 stage delays that the design review aims at (C1). `time_tb` on commit 81ea558 reads N = 2.48 at tt, 2.52 at ss_cold and 2.67 at ff_hot, with tau 3.552, 4.491 and 3.556 ns, the worst count 0.83, 0.90 and 0.67 LSB and every code of a period 0.78 to 1.28 LSB wide. So Z is 2 where the design expects 4, and code 0 of X, which is 2 (1 - N + Z) LSB wide, narrows from the planned 1.5 LSB to about 1.0 at tt and ss_cold and 0.66 at ff_hot, where a quarter-LSB step can miss it. The replicas in ctoi had to be rebuilt from the current ring stage, with its gate devices, tap input and dummy loads (below).
 
-**Standby current of ctoi (open).** ctoi has no pd input. In power-down the bias shuts vbn and vbp, so the starved stages of both delay lines are driven by nothing, their outputs settle near mid-supply, and the Schmitt triggers and gates after them conduct. A deck outside the project of bias, ctoi and gro alone, each on its own supply ramped from 0 to 1.8 V in 2 us, with pd high, comparator outputs low and zero high (tt, 27 C, schematics of commit 81ea558), read 29.4 uA in ctoi between 150 and 200 us, with its delay-line nodes at 0.80 to 0.82 V, against 0.27 nA in the bias and 0.24 nA in gro. A DC operating point can place those nodes at the rails and show a few nA, which hides the fault, so standby must be measured after a supply ramp, as the power bench does. The standby row fails until ctoi gets a pd input that parks each delay line at a rail.
+**Standby current of ctoi.** ctoi has no pd input. In power-down the bias shuts vbn and vbp, so the starved stages of both delay lines are driven by nothing, their outputs settle near mid-supply, and the Schmitt triggers and gates after them conduct. A deck outside the project of bias, ctoi and gro alone, each on its own supply ramped from 0 to 1.8 V in 2 us, with pd high, comparator outputs low and zero high (tt, 27 C, schematics of commit 81ea558), read 29.4 uA in ctoi between 150 and 200 us, with its delay-line nodes at 0.80 to 0.82 V, against 0.27 nA in the bias and 0.24 nA in gro. A DC operating point can place those nodes at the rails and show a few nA, which hides the fault, so standby must be measured after a supply ramp, as the power bench does. ctoi now has that input (below).
+
+
+**Offset injection rebuilt on the held-tap ring.** ctoi now has one replica line on both inputs. The window opens at the first comparator output. It closes when a copy of the p0 Schmitt sees the end of the line rise, and the line starts once both outputs are up. The window is therefore |dt| + Tcom wide for either sign, with half the stages that two crossed lines need, and no window opens when both outputs fall together. In Z the gates take tinp out, so tinn alone opens the window and starts the line. The line is three copies of the gro stage on vbn and vbp. The first takes its edge through its gate devices, as en_b restarts n1, and carries the gate load of the p0 Schmitt inputs. The other two carry about 1.6 ring-node loads each, so that two stages span the 3.25 tau after the first p0 edge. `time_tb` on commit 9bbbdee reads N = 4.249, 4.269 and 4.256 at tt, ss_cold and ff_hot (tau 3.551, 4.494 and 3.556 ns), with Z = 4, the worst count 0.85, 0.94 and 0.71 LSB and the two signs within 0.02 LSB of each other. ctoi has 51 MOSFETs instead of 196, and `time_tb` at tt takes 72,282 timepoints and 106 s against 104,400 and 265 s on commit 00569b6. A reading at tt and 27 C on commit 9bbbdee reads Z 4, X -102, S 1042 and N 4.236 in 55,646 timepoints and 182 s at chgtol 1e-16 and trtol 1.
+
+**Replica loads that did not track.** Equal pfet and nfet gate loads on both replica nodes gave N = 4.23, 4.27 and 4.13 at tt, ss_cold and ff_hot, and plain wiring capacitors gave 3.79, 4.01 and 3.57 (a short deck of ctoi and gro at chgtol 1e-16 and trtol 1, on trial schematics that were not committed). At ff_hot a falling ring node slows by about 16 % against tt, relative to tau, while a heavily loaded falling replica node slowed by only 2 to 7 %. A pfet gate load on the falling node d2 raises N at ff_hot about 1.4 times as much as at tt, and load on the rising end node d3 lowers it there, so d2 carries 8 um of pfet and 5.2 um of nfet gate, and d3 only the Schmitt copy and 1.5 um of pfet gate.
+
+**Power-down input of ctoi.** pd parks d1 and d3 low and, through its own inverter, d2 high. These are the states that the idle line holds, so no parking device fights a stage while the bias lines fall. The remaining gate inputs follow the comparator outputs, which are low in power-down. A deck outside the project of bias, ctoi and gro, each on its own supply ramped to 1.8 V in 2 us with pd high (tt, 27 C), reads 0.30 nA in ctoi between 150 and 200 us on commit 9bbbdee, against 29.4 uA on commit 00569b6. Awake and idle, ctoi draws 0.31 nA.
+
+**A counted runt at ss_rc_low (open).** `time_tb` at the crossed corner ss_rc_low on commit 9bbbdee read one window of the sweep as 15 where 5 was right, and one reversal, so max_error_lsb is 9.08 with three code faults. In that window en closed while n1 was falling, and the stage 1 keeper drove n1 back toward p0. p0 sagged from 1.62 to 0.71 V and recovered within about 8 ns, so it counted as a second rise, and the logic's bridge at vdd/2 would count it too. With the sweep moved by half a step (0.049 LSB) the same bench has no fault, so the hazard lies in a band of window widths narrower than 0.1 LSB about that edge, in the capture of n1 in gro. The commit 00569b6 ctoi showed no fault there, but its sweep sampled other window widths.
 
 ## Chain
 
