@@ -56,7 +56,7 @@ BENCHES = {
                           "x_unrounded", "s_unrounded", "window_failures")),
     "supply": (supply, ("done_high", "timeout_seen", "x_low", "s_low", "x_high", "s_high")),
     "first": (first, ("done_late", "timeout_seen", "x_first", "s_first", "x_late", "s_late")),
-    "steps": (steps, tuple(f"x_step_{index}" for index in range(1, 51))),
+    "steps": (steps, tuple(f"x_step_{index}" for index in range(1, readout.STEP_COUNT + 1))),
 }
 
 

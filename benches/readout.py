@@ -101,7 +101,10 @@ def corner_temperature():
     return float(value)
 
 
-def step_codes(figures, count=50, prefix="x_step_"):
+STEP_COUNT = 44
+
+
+def step_codes(figures, count=STEP_COUNT, prefix="x_step_"):
     """X codes of a step sweep, in order, each checked to be a whole code."""
     codes = []
     for index in range(1, count + 1):

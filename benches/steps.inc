@@ -1,10 +1,8 @@
-begonia-therm VTC input stepped across zero
+* Steps bench circuit
 
 .param t_enable=2u
+.param cm_v=0.6
 .include $ROOT/benches/options.inc
-.param step_v=0.25m
-.param cm_v=0.15
-.param probe_v=-80m
 .include $ROOT/spice/control_buffers.sp
 .include $ROOT/spice/time_path.sp
 .include $ROOT/spice/logic_cosim.sp
@@ -33,10 +31,12 @@ xlamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=
 * next reading starts as the last one ends
 xbst done 0 0 host host start sky130_fd_sc_hd__buf_2
 
-* step index, one step a reading
+* readings done, counted on done
 * Count with XSPICE toggle flops, because a second Icarus design fails to load
-* beside the logic's in the same ngspice run.
-.model step_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
+* beside the logic's in the same ngspice run. The count follows done by 60 ns,
+* clear of the clk edge that raises done, because a count on that edge stopped
+* the solver at the fifth reading (timestep too small).
+.model step_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=60n fall_delay=60n)
 .model step_bit d_tff(clk_delay=100p set_delay=100p reset_delay=100p ic=0 rise_delay=100p fall_delay=100p)
 .model step_high d_pullup(load=0)
 .model step_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n input_load=1f)
@@ -51,56 +51,14 @@ astep5 d_high d_i4_b NULL NULL d_i5 d_i5_b step_bit
 astepout [d_i5 d_i4 d_i3 d_i2 d_i1 d_i0] [i5 i4 i3 i2 i1 i0] step_out
 bindex index 0 v = 32 * v(i5) + 16 * v(i4) + 8 * v(i3) + 4 * v(i2) + 2 * v(i1) + v(i0)
 
-* input pair through the front end's 140 kohm, vp stepping by step_v a reading
-* The first run reads at probe_v, far enough from zero that the ring runs
-* several periods and its stage delay can be measured.
-bvp vp_src 0 v = cm_v + probe_v + step_v * (v(index) - 26)
-vvn vn_src 0 {cm_v}
+* input pair through the front end's 140 kohm
+* The pair sits at 0.6 V, where the X pair crosses zero in the chain. vp - vn is
+* diff_start in the first reading and grows by diff_step a reading.
+bvp vp_src 0 v = cm_v + (diff_start + diff_step * v(index)) / 2
+bvn vn_src 0 v = cm_v - (diff_start + diff_step * v(index)) / 2
 rvp vp_src vp 140k
 rvn vn_src vn 140k
 
 * X of the last reading as one value
 bx xvalue 0 v = (v(x0) + 2 * v(x1) + 4 * v(x2) + 8 * v(x3) + 16 * v(x4) + 32 * v(x5) + 64 * v(x6)
 + + 128 * v(x7) + 256 * v(x8) + 512 * v(x9) + 1024 * v(x10) + 2048 * v(x11) - 4096 * v(x12)) / {vdd}
-
-.control
-save v(vdd) v(done) v(index) v(xvalue) v(xtime.ramp) v(p0) v(mode_x)
-
-* measure the LSB from the first reading: ramp slope times stage delay
-echo "steps: first reading for the LSB"
-stop when v(done) > 0.8
-tran 50n 60u
-meas tran t_x_start find time when v(mode_x)=0.8 rise=1
-meas tran t_ramp_lo find time when v(xtime.ramp)=0.15 rise=1 from=$&t_x_start
-meas tran t_ramp_hi find time when v(xtime.ramp)=0.30 rise=1 from=$&t_x_start
-meas tran t_ring_a find time when v(p0)=0.8 rise=2 from=$&t_x_start
-meas tran t_ring_b find time when v(p0)=0.8 rise=6 from=$&t_x_start
-let slope = 0.15 / (t_ramp_hi - t_ramp_lo)
-let tau = (t_ring_b - t_ring_a) / 40
-let lsb = slope * tau
-let lsb_mv = lsb * 1e3
-let tau_ns = tau * 1e9
-let step_new = lsb / 4
-echo "lsb_mv = $&lsb_mv"
-echo "tau_ns = $&tau_ns"
-
-* sweep in quarter-LSB steps around zero, one reading each
-echo "steps: sweep of 50 readings"
-alterparam step_v = $&step_new
-alterparam probe_v = 0
-reset
-stop when v(index) > 50.5
-tran 50n 700u
-
-* reading r converts step r - 26 and shows its X while done falls
-let r = 1
-while r < 51
-  let edge = r + 1
-  meas tran t_done find time when v(done)=0.8 fall=$&edge
-  meas tran x_done find v(xvalue) at=$&t_done
-  echo "x_step_$&r = $&x_done"
-  let r = r + 1
-end
-rusage all
-.endc
-.end
