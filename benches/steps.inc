@@ -28,19 +28,21 @@ xtime pd_b track_b ramp_rst_b zero_b ring_rst_b ib_ramp ib_cmpp ib_cmpn ib_ring 
 xlamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
-* next reading starts as the last one ends
-xbst done 0 0 host host start sky130_fd_sc_hd__buf_2
-
-* readings done, counted on done
-* Count with XSPICE toggle flops, because a second Icarus design fails to load
-* beside the logic's in the same ngspice run. The count follows done by 60 ns,
-* clear of the clk edge that raises done, because a count on that edge stopped
-* the solver at the fifth reading (timestep too small).
+* next reading starts as the last one ends, and readings done are counted
+* Start and the count follow done by 60 ns. Switching them on the clk edge that
+* raises done stopped the solver at the clk corner 5 ns after that edge
+* (timestep too small), once in 5 to 38 readings.
 .model step_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=60n fall_delay=60n)
+.model start_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n input_load=1f)
+astepin [done] [d_done] step_in
+astartout [d_done] [start_src] start_out
+xbst start_src 0 0 host host start sky130_fd_sc_hd__buf_2
+
+* Count with XSPICE toggle flops, because a second Icarus design fails to load
+* beside the logic's in the same ngspice run.
 .model step_bit d_tff(clk_delay=100p set_delay=100p reset_delay=100p ic=0 rise_delay=100p fall_delay=100p)
 .model step_high d_pullup(load=0)
 .model step_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n input_load=1f)
-astepin [done] [d_done] step_in
 astephigh d_high step_high
 astep0 d_high d_done NULL NULL d_i0 d_i0_b step_bit
 astep1 d_high d_i0_b NULL NULL d_i1 d_i1_b step_bit

@@ -45,6 +45,7 @@ let tau = (t_ring_b - t_ring_a) / 50
 let lsb_mv = slope * tau * 1e3
 let tau_ns = tau * 1e9
 let slope_v_us = slope * 1e-6
+
 * offset injection N from the Z window, as the reading bench takes it
 let z_open = -1
 let z_close = -1
