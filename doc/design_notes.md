@@ -204,18 +204,31 @@ With the cap no run lost a period count, at any tolerance, so the cap removes th
 
 **Why a reading cannot reach 4 CPU-minutes (open).** A ring-only deck outside the project (gro of the schematics of commit d94e2cf with the extracted period counter, tt, a fixed 0.25 uA bias, 1 us of ringing, chgtol 2.5e-16, trtol 1.75, step capped at 1 ns) took 34,007 timepoints and 204 s at a 23.2 ns period, about 790 timepoints a period. The same deck with the taps, keepers and output inverters of stages 2 to 5 removed ran at 12.1 ns and took 35,342 timepoints and 203 s, about 425 a period. Each fast event (a stage, a Schmitt tap or its output inverter switching) costs about 26 to 30 timepoints at this tolerance, so the taps make up about half of the ring's cost. A reading runs the ring for about S tau, 3.7 us at tt plus X and Z, and S must stay near 1,000 for the resolution row, so the ring alone costs about 140,000 timepoints at a tolerance that reads S correctly, or about 70,000 if the taps of stages 2 to 5 were gated while the ring runs and the stages reloaded to keep tau. At the 10 to 30 ms a timepoint that the chain's 5,717 equations cost, that is still 12 to 35 CPU-minutes, against the 4-minute budget, which is listed as missed. Commit 0331079 has since held those taps while the ring runs. A reading of the current chain at tt and 27 C takes 57,605 timepoints and 860 s at the kept setting, and 52,992 to 66,945 timepoints and 775 to 975 s over the seven readings of CI, with 9 runs sharing 8 cores (`signoff run` of `signoff/begonia.toml` on the schematics and benches of commit 8b3a6db), still about three and a half times the budget.
 
-**Kept setting against a 4 x tighter run.** On the held-tap ring the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1) was compared with `reading_tight` (chgtol 2.5e-17, trtol and xtrtol 0.25), each corner at its own temperature, on the schematics and benches of commit 8b3a6db (`signoff run` of `signoff/begonia.toml` for the kept runs, `signoff sim benches/chain.toml reading_tight` for the tight ones, 9 to 11 runs sharing 8 cores):
+**Kept setting against a 4 x tighter run.** The comparison that the previous chain passed was not what it claimed. `benches/options_tight.inc` set `xtrtol=0.25`, and ngspice reads xtrtol as a whole number: a small deck with an XSPICE gate takes exactly the same timepoints at xtrtol 1 and 1.5, and at 0.25, which becomes 0, it stops at once. The tight runs of commit 8b3a6db were therefore 4 x tighter in chgtol alone, and the d_cosim "time reversal" error of the tight run at tt may come from that. A trtol below 1 must be set with `.option trtol`, which ngspice keeps (it only cuts values above 1 when XSPICE devices are present). `benches/options_tight.inc` now sets chgtol 2.5e-17 and trtol 0.25, exactly 4 x tighter than the kept chgtol 1e-16 and trtol 1. On the schematics of commit fe221d2 (rebuilt ctoi, new trim DAC, resets in always_comb), each corner at its own temperature, copies of the reading deck as `signoff sim` writes it, 7 to 10 runs sharing 8 cores:
 
-| Corner and temperature | Setting | Z | X | S | N | Unrounded reading | Timepoints | Analysis time |
+| Corner and temperature | Setting | Z | X | S | N | Reading against its tight run | Timepoints | Analysis time |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C | kept | 2 | -102 | 1042 | 2.487 | 26.470 C | 57,605 | 860 s |
-| tt, 27 C | tight | 2 | -102 | 1043 | 2.488 | 26.472 C | 114,836 | 1,717 s |
-| ss_cold, -40 C | kept | 2 | -256 | 856 | 2.477 | -44.756 C | 66,945 | 964 s |
-| ss_cold, -40 C | tight | 2 | -256 | 856 | 2.481 | -44.737 C | 133,033 | 1,919 s |
-| ff_hot, 125 C | kept | 2 | 169 | 933 | 2.581 | 125.105 C | 52,992 | 775 s |
-| ff_hot, 125 C | tight | 2 | 169 | 934 | 2.582 | 125.095 C | 108,217 | 1,579 s |
+| tt, 27 C | kept | 4 | -101.886 | 1042.04 | 4.2358 | -0.004 C | 55,876 | 260 s |
+| tt, 27 C | tight | 4 | -101.998 | 1043.19 | 4.2367 | | 110,462 | 428 s |
+| ss_cold, -40 C | kept | 4 | -254.628 | 855.619 | 4.4467 | -0.011 C | 63,590 | 267 s |
+| ss_cold, -40 C | tight | 4 | -254.779 | 856.209 | 4.4492 | | 126,307 | 445 s |
+| ff_hot, 125 C | kept | 4 | 167.388 | 932.796 | 4.1326 | +0.005 C | 50,836 | 240 s |
+| ff_hot, 125 C | tight | 4 | 167.534 | 933.692 | 4.1356 | | 103,775 | 381 s |
 
-Every count agrees within one and N within 0.004, against the one LSB and 0.05 that the comparison allows, and the unrounded readings within 0.02 C. The tight run at tt printed one error, "time reversal in Icarus Shim VPI", at 0.25 us, before enable, and ran on to the end, so signoff counted that run as failed and its post script did not run. Its figures above are read from its log, and the comparison at tt is not counted as made until a tight run at tt ends without an error.
+Z is equal, N agrees within 0.003, A times the difference of the unrounded mu is within 0.011 C, S (and with it the resolution) within 0.13 %, and the rounded X counts are equal, so the kept setting passes every test of the comparison at all three corners. Cheaper settings failed, each against its own 4 x tighter run (chgtol divided by 4 and trtol 1, or trtol 0.5 for xtrtol 2):
+
+| Setting | Corner | X | S | N | Against its tight run | Timepoints |
+|---|---|---|---|---|---|---|
+| chgtol 1e-16, xtrtol 5 | tt, 27 C | -101.808 | 1039.79 | 4.2312 | -0.05 C, N -0.007 | 28,995 |
+| same | ss_cold, -40 C | -255.633 | 859.848 | 4.5305 | N +0.083 (fails) | 33,084 |
+| same | ff_hot, 125 C | 167.011 | 930.276 | 4.2312 | N +0.098 (fails) | 26,299 |
+| chgtol 1e-16, xtrtol 4 | tt, 27 C | -101.789 | 1040.16 | 4.2298 | -0.034 C | 32,687 |
+| same | ss_cold, -40 C | -255.399 | 858.030 | 4.4549 | -0.02 C | 36,534 |
+| same | ff_hot, 125 C | 167.019 | 932.495 | 4.1290 | -0.12 C (fails) | 28,744 |
+| chgtol 5e-17, xtrtol 4 | ff_hot, 125 C | 168.830 | 932.791 | 4.2305 | N +0.097 (fails) | 34,045 |
+| chgtol 1e-16, xtrtol 2 | ff_hot, 125 C | 167.247 | 933.706 | 4.1293 | -0.11 C (fails) | 39,217 |
+
+The three tight references at ff_hot (chgtol 2.5e-17 with trtol 1 and 0.5, and 1.25e-17 with trtol 1) read X 167.42 to 167.48, S 933.0 to 933.4 and N 4.130 to 4.134, so they agree with each other and with the kept run. The looser settings scatter by up to 0.1 in N, in both directions, which is not a trend that a finer choice between them would remove. `benches/options.inc` therefore stays at chgtol 1e-16 and trtol 1.
 
 **Inaccuracy bench that could not run.** The inaccuracy command writes its own decks, and its first run on the phase-read chain stopped three times. ngspice could not read $ROOT, which the included netlists use, because a command does not get it from signoff. With ROOT set, the kit buffers of the host pins were missing from the netlist that signoff hands to a command. With both, the logic's co-simulation loaded no design, because ngspice expands $ROOT in an include path but not inside a .model line. The bench now passes ROOT to ngspice, lists the two kit buffers among its cells and inlines the project's included files with the path written out (`tests/test_inaccuracy.py`). A deck that it builds now starts with the logic loaded, but no full run of the bench exists yet.
 
