@@ -204,7 +204,7 @@ With the cap no run lost a period count, at any tolerance, so the cap removes th
 
 **Why a reading cannot reach 4 CPU-minutes (open).** A ring-only deck outside the project (gro of the schematics of commit d94e2cf with the extracted period counter, tt, a fixed 0.25 uA bias, 1 us of ringing, chgtol 2.5e-16, trtol 1.75, step capped at 1 ns) took 34,007 timepoints and 204 s at a 23.2 ns period, about 790 timepoints a period. The same deck with the taps, keepers and output inverters of stages 2 to 5 removed ran at 12.1 ns and took 35,342 timepoints and 203 s, about 425 a period. Each fast event (a stage, a Schmitt tap or its output inverter switching) costs about 26 to 30 timepoints at this tolerance, so the taps make up about half of the ring's cost. A reading runs the ring for about S tau, 3.7 us at tt plus X and Z, and S must stay near 1,000 for the resolution row, so the ring alone costs about 140,000 timepoints at a tolerance that reads S correctly, or about 70,000 if the taps of stages 2 to 5 were gated while the ring runs and the stages reloaded to keep tau. At the 10 to 30 ms a timepoint that the chain's 5,717 equations cost, that is still 12 to 35 CPU-minutes, against the 4-minute budget, which is listed as missed. Commit 0331079 has since held those taps while the ring runs. A reading of the current chain at tt and 27 C takes 57,605 timepoints and 860 s at the kept setting, and 52,992 to 66,945 timepoints and 775 to 975 s over the seven readings of CI, with 9 runs sharing 8 cores (`signoff run` of `signoff/begonia.toml` on the schematics and benches of commit 8b3a6db), still about three and a half times the budget.
 
-**Kept setting against a 4 x tighter run.** The comparison that the previous chain passed was not what it claimed. `benches/options_tight.inc` set `xtrtol=0.25`, and ngspice reads xtrtol as a whole number: a small deck with an XSPICE gate takes exactly the same timepoints at xtrtol 1 and 1.5, and at 0.25, which becomes 0, it stops at once. The tight runs of commit 8b3a6db were therefore 4 x tighter in chgtol alone, and the d_cosim "time reversal" error of the tight run at tt may come from that. A trtol below 1 must be set with `.option trtol`, which ngspice keeps (it only cuts values above 1 when XSPICE devices are present). `benches/options_tight.inc` now sets chgtol 2.5e-17 and trtol 0.25, exactly 4 x tighter than the kept chgtol 1e-16 and trtol 1. On the schematics of commit fe221d2 (rebuilt ctoi, new trim DAC, resets in always_comb), each corner at its own temperature, copies of the reading deck as `signoff sim` writes it, 7 to 10 runs sharing 8 cores:
+**Kept setting against a 4 x tighter run.** The comparison that the previous chain passed was not what it claimed. `benches/options_tight.inc` set `xtrtol=0.25`, and ngspice reads xtrtol as a whole number: a small deck with an XSPICE gate takes exactly the same timepoints at xtrtol 1 and 1.5, and at 0.25, which becomes 0, it stops at once. The tight runs of commit 8b3a6db were therefore 4 x tighter in chgtol alone, and the d_cosim "time reversal" error of the tight run at tt may come from that. A trtol below 1 must be set with `.option trtol`, which ngspice keeps (it only cuts values above 1 when XSPICE devices are present). `benches/options_tight.inc` now sets chgtol 2.5e-17 and trtol 0.25, exactly 4 x tighter than the kept chgtol 1e-16 and trtol 1. On the schematics and logic of commit c3d2c4a (rebuilt ctoi, new trim DAC, resets in always_comb), each corner at its own temperature, copies of the reading deck as `signoff sim` writes it, 7 to 10 runs sharing 8 cores:
 
 | Corner and temperature | Setting | Z | X | S | N | Reading against its tight run | Timepoints | Analysis time |
 |---|---|---|---|---|---|---|---|---|
