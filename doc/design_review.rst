@@ -7,8 +7,12 @@ Each finding below was checked against the plan, the kit's models and the
 Liberty files, and the plan was changed where a fix was needed. A later
 reading of the plan and the specification added two cases (C1 and C2), the
 change to a phase-reading TDC had a review of its own (D1 to D4), and a
-reading of the circuit itself added P1. No limit of the specification was
-eased for any of them.
+reading of the circuit itself added P1. After the phase-reading chain, one
+more reviewer with no part in the change broke the leaner time path five ways
+(E1 to E5), and measurements of the front end added M1 and M2. Reading the
+rebuilt offset injection, the new trim DAC and the solver comparison against
+their own runs added F1 to F4. No limit of the specification was eased for any
+of them.
 
 The last column says which bench or run covers each finding, and whether that
 coverage exists today. A bench named there that is still on the pending list
@@ -141,11 +145,12 @@ coverage exists today. A bench named there that is still on the pending list
      - high
      - N aimed at 4.25 (code 0 1.5 LSB wide, tolerant to about +-6 %). The
        steps bench prints the measured width of code 0.
-     - ``time_tb`` prints ``n_offset``: 4.19 to 4.27 over corners on commit
-       73f9eab, but 2.48 to 2.67 on commit 81ea558, because commit 0331079
-       slowed the ring and ctoi was not retuned (pending). The steps bench
-       prints ``code0_width_lsb``. A mismatch run of the steps bench is not
-       built yet (pending).
+     - ``time_tb`` prints ``n_offset``: 4.249, 4.269 and 4.256 at tt, ss_cold
+       and ff_hot and 4.20 to 4.28 at the crossed corners on commit 9bbbdee,
+       after ctoi was rebuilt for the slower ring; the reading bench reads
+       Z = 4 at every corner. The steps bench prints ``code0_width_lsb``; it
+       runs outside CI. A mismatch run of the steps bench is not built yet
+       (pending).
    * - C2
      - After a search the trim port could return to the host's code, so a
        tester that reads ``trim`` after ``cal_done`` stores the old code.
@@ -190,14 +195,10 @@ coverage exists today. A bench named there that is still on the pending list
        after done with cheap real clk edges. Reading budget 4 CPU-minutes,
        CI 60 minutes on 8 cores.
      - ``rusage all`` in the reading bench's log; CI wall time in the
-       README. Still open. On the ring before commit 0331079, at the
-       tolerances that read S correctly, a reading cost 155,031 to 217,588
-       timepoints and 3,960 to 5,714 s. With the step capped at 1 ns no
-       setting tried lost a period count, but chgtol 1e-15 read S up to 1 %
-       high and trtol 7 moved N by up to 0.11, and that ring cost about 26
-       to 30 timepoints a fast event, about 140,000 a reading (design
-       notes). On the current ring a reading at tt and 27 C takes 57,605
-       timepoints and 860 s at the kept setting, with 9 runs sharing 8 cores.
+       README. With ctoi at 51 MOSFETs (commit 9bbbdee) a reading at tt and
+       27 C takes 55,876 timepoints and 182 to 260 s of analysis at the kept
+       setting, with 5 to 9 other runs sharing 8 cores; the chain has 507
+       MOSFETs with the bench's host buffers (design notes, README).
    * - D4
      - Counts cannot validate a solver setting: Z = floor(N), and X and S
        move by at most one count for any error of N in [-0.25, 0.75), so a
@@ -208,16 +209,118 @@ coverage exists today. A bench named there that is still on the pending list
        with a run at 4 x tighter charge and truncation tolerances, at tt,
        ss_cold and ff_hot.
      - The reading bench prints ``n_offset`` and ``tau_ns``. The kept
-       setting (chgtol 1e-16, trtol 1) gives the counts of a run at chgtol
-       2.5e-16 and trtol 1.75 with the step capped at 1 ns within one, and N
-       within 0.002, at tt and 27 C, ff_hot and 27 C and ss_cold and -40 C
-       on the ring before commit 0331079. The run at 4 x tighter than the
-       kept setting is not made on the current schematics (pending). The cheaper chgtol 1e-15 with trtol 2, capped, fails
-       against its own 4 x tighter run at ff_hot (S 1097 against 1086)
-       (design notes).
+       setting (chgtol 1e-16, trtol 1) agrees with a run at exactly 4 x
+       tighter tolerances (chgtol 2.5e-17, trtol 0.25) at tt and 27 C,
+       ss_cold and -40 C and ff_hot and 125 C on commit c3d2c4a: N within
+       0.003, the reading within 0.011 C. xtrtol 4 and 5 fail their own
+       comparisons (design notes).
    * - P1
      - ctoi has no pd input: after a supply ramp its unbiased stages float
        near mid-supply and the gates after them draw microamperes.
      - high
-     - A pd input that parks each line at a rail (not built).
-     - Power bench, not run; pending.
+     - A pd input that parks each line at a rail, in the states that the
+       idle line holds.
+     - Built on commit 9bbbdee: a deck of bias, ctoi and gro after a supply
+       ramp with pd high reads 0.30 nA in ctoi at tt and 27 C (design notes).
+       The power bench, which judges the standby row, runs outside CI.
+
+   * - E1
+     - A counter behind a bridge with a band between its thresholds sees 0 to
+       x and x to 1 as two rising edges, so every p0 rise counts twice: Z
+       reads 14, X -200 and S 2,000 at tt, mu is unchanged, and resolution
+       reads 0.18 C for the wrong reason.
+     - high
+     - p0 passes the logic's single-threshold bridge, and the reading bench
+       fails when the reported Z differs from floor(N) measured from the
+       waveforms.
+     - Reading bench at every corner, in CI.
+   * - E2
+     - A held tap restarts from its held value when the window closes, so a
+       node inside its hysteresis band reads early or late: at tt with a 0.4 V
+       band crossed in 0.44 tau, codes of 0.56 and 1.44 LSB at X = 1 to 5;
+       keepers driven by stale taps can flip nodes and lose up to 7 LSB.
+     - medium
+     - Keepers of stages 2 to 5 enabled only after their taps resolve, the
+       band crossed in at most 0.25 tau, code widths from a sweep in
+       ``time_tb``, codes of 0.5 to 1.5 LSB in the budget.
+     - ``time_tb`` code widths (0.68 to 1.38 LSB at the locked corners on
+       commit 9bbbdee); steps rows outside CI.
+   * - E3
+     - The power bench with about 400 kit cells of logic beside the chain has
+       about 27,000 equations and needs a tolerance at which kit flops hold,
+       so one run takes over an hour.
+     - high
+     - One command with two decks: the chain with the logic in d_cosim for
+       the analog charge, and the kit-cell logic alone on that run's
+       recorded logic inputs.
+     - Power bench, outside CI.
+   * - E4
+     - The estimate of a reading's cost assumed a long step, while the one
+       looser setting on record capped it at 1 ns, which alone forces about
+       24,000 to 30,000 timepoints.
+     - medium
+     - The cap and the setting are chosen by the comparison; the first bench
+       waits with clk stopped; the CI budget is rebuilt from measured
+       figures.
+     - Design notes comparison; the kept setting has no cap and a reading at
+       tt takes 55,876 timepoints on commit c3d2c4a.
+   * - E5
+     - A 0.1 C test on rounded readings is finer than one code of X, so it
+       mostly reports where X sits within its code.
+     - medium
+     - Unrounded X and S from .meas of each window in mean stage delays, with
+       Z equal, N within 0.05, A times the difference of mu within 0.1 C,
+       resolution within 1 % and rounded readings within one code.
+     - Design notes comparison at tt, ss_cold and ff_hot on commit c3d2c4a.
+   * - M1
+     - The PTAT loop's input offset (sigma 2.1 to 2.3 mV, almost constant) is
+       a gain error only at 27 C, so after the trim the front end alone is
+       off by up to about 2 C at -40 and 125 C.
+     - high
+     - The offset must reach the budget's 0.2 mV sigma, or be removed by
+       chopping or auto-zero of the PTAT amplifier.
+     - ``amp_offset_tb`` (2.31 mV sigma), inaccuracy_mismatch outside CI;
+       not mended (pending).
+   * - M2
+     - The DAC's bits were sized by W/L at several lengths, not built from
+       one unit, so their weights did not follow the code (code 63 above code
+       64 by 9.9 steps at tt).
+     - low
+     - Bits 3 to 6 from 1 to 8 units of one geometry, bits 0 to 2 from short
+       narrow stacks (F1).
+     - ``frontend_tb`` weights and carries, own row trim_dac_monotonic at
+       27 C at every corner, in CI.
+   * - F1
+     - Stacks of eight unit sources for the low DAC bits carry about 3.8 nA,
+       so their internal nodes charge for tens of us: bit 0 read 0.11 to 1.39
+       steps in the 20 us bench, longer than the 12 us wake, and the
+       unsettled stack moved the loop error by 20 uV.
+     - medium
+     - Bits 2 to 0 as one, two and four narrow 20 um devices in series, which
+       settle in a few us.
+     - ``frontend_tb`` at 27 C: smallest carry 0.86, 0.23 and 0.91 steps at
+       tt, ss and ff on commit 2fea436.
+   * - F2
+     - The DAC's units and the loop mirror have different geometries, so the
+       DAC's share of I_D drifts with temperature: the trim range is +-6.7 %
+       at 27 C and about +-5.1 % at ff and 125 C. A trimmed code away from 64
+       moves a by about 0.2 % for 10 codes between 27 C and either end.
+     - medium
+     - Not mended: a DAC in the mirror's own geometry, or one that divides a
+       mirror unit, would track.
+     - ``frontend_tb`` trim range at each corner's temperature; the
+       inaccuracy bench outside CI.
+   * - F3
+     - A window that closes while n1 is falling lets the stage 1 keeper drive
+       n1 back, and p0 gives a runt that crosses vdd/2 twice: at ss, 1.62 V,
+       -40 C with the passives low a window of 5 read 15.
+     - high
+     - Not mended yet (pending gro-runt).
+     - ``time_tb`` at the crossed corners, outside CI.
+   * - F4
+     - The tight reference of the solver comparison set xtrtol 0.25, which
+       ngspice reads as 0, so the comparison was 4 x tighter in chgtol only.
+     - medium
+     - trtol below 1 set with ``.option trtol``; the comparison redone at tt,
+       ss_cold and ff_hot.
+     - Design notes comparison on commit c3d2c4a.
