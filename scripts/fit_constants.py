@@ -79,7 +79,12 @@ def fit():
     slope, offset = fit_line(points)
 
     # trim gain from a at the ends of the code range
-    front_log = reading_folder / "frontend_tb" / "run.log" if reading_folder else bench_log("frontend_tb", "tt")
+    # frontend_tb runs at 27 C, which signoff names in the folder when a row asks for it
+    if reading_folder:
+        front_log = reading_folder / "frontend_tb" / "run.log"
+    else:
+        front_log = next((bench_log("frontend_tb", folder) for folder in ("tt", "tt_temp_27.0", "tt_temp_27")
+                          if bench_log("frontend_tb", folder).is_file()), bench_log("frontend_tb", "tt"))
     front = readout.parse_figures(front_log.read_text(), ("x_a_code0", "x_a_code127"))
     gain = math.log(front["x_a_code127"] / front["x_a_code0"]) / 127
 
