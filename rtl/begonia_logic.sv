@@ -34,6 +34,8 @@ module begonia_logic (
     logic [7:0]  periods;
     logic [11:0] decoded_count;
     logic        decoded_valid;
+    logic        read_request;
+    logic        idle;
 
     // gate clk with en so that no flop toggles while powered down
     assign gated_clk = clk & en;
@@ -72,6 +74,7 @@ module begonia_logic (
         .clk           (gated_clk),
         .rst_n         (rst_n),
         .start         (start),
+        .read_request  (read_request),
         .tinp          (tinp),
         .tinn          (tinn),
         .sign          (sign),
@@ -87,11 +90,25 @@ module begonia_logic (
         .s             (s),
         .z             (z),
         .done          (done),
-        .timed_out     (timed_out)
+        .timed_out     (timed_out),
+        .idle          (idle)
     );
 
-    // trim search not built yet: the host code is used as it is
-    assign trim     = trim_in;
-    assign cal_done = 1'b0;
+    // The searched code holds, with cal_done high, until en falls or the
+    // next search starts. Without a search the host code is used.
+    trim_search trim_search (
+        .clk          (gated_clk),
+        .rst_n        (rst_n),
+        .cal          (cal),
+        .expected     (expected),
+        .trim_in      (trim_in),
+        .idle         (idle),
+        .done         (done),
+        .x            (x),
+        .s            (s),
+        .read_request (read_request),
+        .trim         (trim),
+        .cal_done     (cal_done)
+    );
 
 endmodule

@@ -1,4 +1,4 @@
-// Conversion sequencer
+// Conversion sequencer and trim search
 `timescale 1ns/1ps
 
 module sequencer #(
@@ -9,6 +9,7 @@ module sequencer #(
     input  logic               clk,       // already gated by en
     input  logic               rst_n,     // synchronized wake
     input  logic               start,
+    input  logic               read_request,
     input  logic               tinp,
     input  logic               tinn,
     input  logic               sign,
@@ -24,7 +25,8 @@ module sequencer #(
     output logic        [11:0] s,
     output logic        [11:0] z,
     output logic               done,
-    output logic               timed_out
+    output logic               timed_out,
+    output logic               idle
 );
 
     typedef enum logic [2:0] {WAKE, TRACK, HOLD, RAMP, READ, IDLE} state_t;
@@ -61,6 +63,7 @@ module sequencer #(
     assign timeout     = (cycles == TIMEOUT_CYCLES - 1);
     assign capture     = (state == RAMP) && (both_risen || timeout);
     assign net_count   = $signed({1'b0, count}) - $signed({1'b0, z_count});
+    assign idle        = (state == IDLE);
 
     // step through wake-up and the three conversions
     always_comb begin
@@ -94,7 +97,7 @@ module sequencer #(
                         next_state = IDLE;
                 endcase
             IDLE:
-                if (start_pulse) begin
+                if (start_pulse || read_request) begin
                     next_state      = TRACK;
                     next_conversion = CONV_Z;
                 end
@@ -180,5 +183,130 @@ module sequencer #(
                     end
                 endcase
         end
+
+endmodule
+
+// Successive approximation of the trim code. Each bit from the top is tried
+// with four readings, and it is cleared when their mean mu lies above the
+// expected mu, because a higher code raises a and with it the reading.
+module trim_search #(
+    parameter int SETTLE_CYCLES = 16
+) (
+    input  logic               clk,       // already gated by en
+    input  logic               rst_n,     // synchronized wake
+    input  logic               cal,
+    input  logic [15:0]        expected,  // mu x 2^16
+    input  logic [6:0]         trim_in,
+    input  logic               idle,
+    input  logic               done,
+    input  logic signed [12:0] x,
+    input  logic        [11:0] s,
+    output logic               read_request,
+    output logic [6:0]         trim,
+    output logic               cal_done
+);
+
+    typedef enum logic [2:0] {OFF, ARM, SETTLE, REQUEST, MEASURE, DECIDE} search_t;
+
+    search_t            state;
+    logic [2:0]         cal_sync;
+    logic               cal_pulse;
+    logic [6:0]         code;
+    logic [2:0]         bit_index;
+    logic [1:0]         readings;
+    logic [4:0]         cycles;
+    logic               use_code;
+    logic signed [15:0] sum_sx;
+    logic        [13:0] sum_s;
+    logic signed [31:0] scaled_sum;
+    logic        [29:0] expected_sum;
+    logic               above;
+
+    // synchronize cal
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) cal_sync <= '0;
+        else        cal_sync <= {cal_sync[1:0], cal};
+
+    assign cal_pulse = cal_sync[1] & ~cal_sync[2];
+
+    // compare the window's mean mu with the expected mu
+    assign scaled_sum   = 32'(sum_sx) <<< 15;
+    assign expected_sum = expected * sum_s;
+    assign above        = scaled_sum > $signed({2'b00, expected_sum});
+
+    assign read_request = (state == REQUEST) && idle;
+    assign trim         = use_code ? code : trim_in;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state     <= OFF;
+            code      <= '0;
+            bit_index <= '0;
+            readings  <= '0;
+            cycles    <= '0;
+            use_code  <= 1'b0;
+            cal_done  <= 1'b0;
+            sum_sx    <= '0;
+            sum_s     <= '0;
+        end else if (cal_pulse) begin
+            state    <= ARM;
+            cal_done <= 1'b0;
+        end else
+            case (state)
+                // wait for a running reading to end before the code moves
+                ARM:
+                    if (idle) begin
+                        state     <= SETTLE;
+                        code      <= 7'd64;
+                        bit_index <= 3'd6;
+                        readings  <= '0;
+                        cycles    <= '0;
+                        use_code  <= 1'b1;
+                        sum_sx    <= '0;
+                        sum_s     <= '0;
+                    end
+
+                // let the front end settle on the trial code
+                SETTLE:
+                    if (cycles == SETTLE_CYCLES - 1)
+                        state <= REQUEST;
+                    else
+                        cycles <= cycles + 5'd1;
+
+                REQUEST:
+                    if (idle)
+                        state <= MEASURE;
+
+                // add up the window's readings
+                MEASURE:
+                    if (done) begin
+                        sum_sx   <= sum_sx + 16'(x) + $signed({4'd0, s});
+                        sum_s    <= sum_s + 14'(s);
+                        readings <= readings + 2'd1;
+                        if (readings == 2'd3) state <= DECIDE;
+                        else                  state <= REQUEST;
+                    end
+
+                // keep or clear the bit, then try the next one
+                DECIDE: begin
+                    if (above)
+                        code[bit_index] <= 1'b0;
+                    if (bit_index == 3'd0) begin
+                        state    <= OFF;
+                        cal_done <= 1'b1;
+                    end else begin
+                        code[bit_index - 3'd1] <= 1'b1;
+                        bit_index <= bit_index - 3'd1;
+                        readings  <= '0;
+                        cycles    <= '0;
+                        sum_sx    <= '0;
+                        sum_s     <= '0;
+                        state     <= SETTLE;
+                    end
+                end
+
+                default:
+                    state <= OFF;
+            endcase
 
 endmodule
