@@ -52,12 +52,10 @@ module begonia_model (
     bit  table_known [FIGURES][MAX_TEMPS];
     int  temp_count = 0;
 
-    // what the last conversion did, for the testbench
+    // comparator inputs held at the end of tracking
     real held_vp, held_vn;
-    real last_open_ns, last_close_ns;
-    int  last_transitions;
-    int  conversion_id = 0;
     bit  held_zero = 1'b1;
+    int  conversion_id = 0;
 
     logic       decision = 1'b0;
     logic [4:0] taps = 5'b01010;
@@ -270,8 +268,6 @@ module begonia_model (
             closes = (time_p < NEVER && time_n < NEVER)
                    ? ((time_p > time_n) ? time_p : time_n) + figure_at(TCOM_NS, temp_c) : NEVER;
         end
-        last_open_ns  = released + opens;
-        last_close_ns = released + closes;
 
         fork
             begin
@@ -308,7 +304,6 @@ module begonia_model (
                         #(tau);
                     end
                     if (id == conversion_id) begin
-                        last_transitions = transitions;
                         if (released + closes + TAP_DELAY > $realtime)
                             #(released + closes + TAP_DELAY - $realtime);
                         if (id == conversion_id) taps = ring_state(transitions);
