@@ -206,7 +206,7 @@ module trim_search #(
     output logic               cal_done
 );
 
-    typedef enum logic [2:0] {OFF, ARM, SETTLE, REQUEST, MEASURE, DECIDE} search_t;
+    typedef enum logic [2:0] {OFF, ARM, SETTLE, REQUEST, MEASURE, WEIGH, DECIDE} search_t;
 
     search_t            state;
     logic [2:0]         cal_sync;
@@ -216,11 +216,8 @@ module trim_search #(
     logic [1:0]         readings;
     logic [4:0]         cycles;
     logic               use_code;
-    logic signed [15:0] sum_sx;
-    logic        [13:0] sum_s;
-    logic signed [31:0] scaled_sum;
-    logic        [29:0] expected_sum;
-    logic               above;
+    logic signed [31:0] balance;
+    logic        [14:0] sum_s;
 
     // synchronize cal
     always_ff @(posedge clk or negedge rst_n)
@@ -228,11 +225,6 @@ module trim_search #(
         else        cal_sync <= {cal_sync[1:0], cal};
 
     assign cal_pulse = cal_sync[1] & ~cal_sync[2];
-
-    // compare the window's mean mu with the expected mu
-    assign scaled_sum   = 32'(sum_sx) <<< 15;
-    assign expected_sum = expected * sum_s;
-    assign above        = scaled_sum > $signed({2'b00, expected_sum});
 
     assign read_request = (state == REQUEST) && idle;
     assign trim         = use_code ? code : trim_in;
@@ -246,7 +238,7 @@ module trim_search #(
             cycles    <= '0;
             use_code  <= 1'b0;
             cal_done  <= 1'b0;
-            sum_sx    <= '0;
+            balance   <= '0;
             sum_s     <= '0;
         end else if (cal_pulse) begin
             state    <= ARM;
@@ -262,7 +254,7 @@ module trim_search #(
                         readings  <= '0;
                         cycles    <= '0;
                         use_code  <= 1'b1;
-                        sum_sx    <= '0;
+                        balance   <= '0;
                         sum_s     <= '0;
                     end
 
@@ -280,16 +272,27 @@ module trim_search #(
                 // add up the window's readings
                 MEASURE:
                     if (done) begin
-                        sum_sx   <= sum_sx + 16'(x) + $signed({4'd0, s});
-                        sum_s    <= sum_s + 14'(s);
+                        balance  <= balance + 32'(x) + $signed({20'd0, s});
+                        sum_s    <= sum_s + 15'(s);
                         readings <= readings + 2'd1;
-                        if (readings == 2'd3) state <= DECIDE;
+                        cycles   <= '0;
+                        if (readings == 2'd3) state <= WEIGH;
                         else                  state <= REQUEST;
                     end
 
+                // Form 2^15 sum(S + X) - expected x sum(S) one bit of sum(S)
+                // a cycle, from the top, to avoid a multiplier in the logic.
+                WEIGH: begin
+                    balance <= (balance <<< 1) - (sum_s[14] ? $signed({16'd0, expected}) : 32'sd0);
+                    sum_s   <= sum_s << 1;
+                    cycles  <= cycles + 5'd1;
+                    if (cycles == 5'd14)
+                        state <= DECIDE;
+                end
+
                 // keep or clear the bit, then try the next one
                 DECIDE: begin
-                    if (above)
+                    if (balance > 0)
                         code[bit_index] <= 1'b0;
                     if (bit_index == 3'd0) begin
                         state    <= OFF;
@@ -299,7 +302,7 @@ module trim_search #(
                         bit_index <= bit_index - 3'd1;
                         readings  <= '0;
                         cycles    <= '0;
-                        sum_sx    <= '0;
+                        balance   <= '0;
                         sum_s     <= '0;
                         state     <= SETTLE;
                     end

@@ -114,7 +114,7 @@ def test_model_with_a_missing_figure_stops(tmp_path, monkeypatch):
     "source, old, new",
     [
         # search keeps the bit when the reading lies above the expected mu
-        ("sequencer.sv", "assign above        = scaled_sum > ", "assign above        = scaled_sum < "),
+        ("sequencer.sv", "if (balance > 0)", "if (balance < 0)"),
         # the searched code is dropped at the end of the search
         ("sequencer.sv", "                        cal_done <= 1'b1;",
          "                        cal_done <= 1'b1;\n                        use_code <= 1'b0;"),

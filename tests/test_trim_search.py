@@ -43,7 +43,7 @@ def test_search_finds_known_codes(tmp_path):
 @pytest.mark.parametrize(
     "old, new",
     [
-        ("assign above        = scaled_sum > ", "assign above        = scaled_sum < "),
+        ("if (balance > 0)", "if (balance < 0)"),
         ("                        code      <= 7'd64;", "                        code      <= 7'd32;"),
         ("                        cal_done <= 1'b1;", "                        cal_done <= 1'b1;\n                        use_code <= 1'b0;"),
         ("        end else if (cal_pulse) begin\n            state    <= ARM;\n            cal_done <= 1'b0;",
