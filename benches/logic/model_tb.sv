@@ -151,7 +151,8 @@ module logic_model_tb;
     endfunction
 
     task automatic search(input real mu_expected);
-        int nearest;
+        int  nearest;
+        real started;
         expected = 16'($rtoi($floor(mu_expected * 65536.0 + 0.5)));
         nearest  = nearest_code(mu_expected);
         holding  = 1'b0;
@@ -159,6 +160,7 @@ module logic_model_tb;
         cal = 1'b1;
         repeat (3) @(negedge clk);
         cal = 1'b0;
+        started = $realtime;
         check(cal_done === 1'b0, "cal_done high as a search starts");
         fork
             @(posedge cal_done);
@@ -171,8 +173,8 @@ module logic_model_tb;
         disable fork;
         @(negedge clk);
         searches++;
-        $display("logic_model_tb: search at %.0f C for mu %.5f (expected %0d) gave code %0d, nearest code %0d",
-                 model.temp_c, mu_expected, expected, trim, nearest);
+        $display("logic_model_tb: search at %.0f C for mu %.5f (expected %0d) gave code %0d in %.0f us, nearest code %0d",
+                 model.temp_c, mu_expected, expected, trim, ($realtime - started) / 1000.0, nearest);
         check(trim >= nearest - 1 && trim <= nearest + 1,
               $sformatf("search gave code %0d, nearest %0d", trim, nearest));
         held_code = trim;
