@@ -234,6 +234,15 @@ The three tight references at ff_hot (chgtol 2.5e-17 with trtol 1 and 0.5, and 1
 
 **Result pins read mid-edge.** The reading bench stopped the transient as done crossed 0.9 V and decoded the result pins at that instant. Done and the result registers change on the same clock edge, so at ff_hot (1.98 V, decoding threshold 0.99 V) every pin still read low and the reading showed S = 0. The bench now runs to a fixed 48 us, takes the done time from a measurement, and decodes the pins, which hold until en falls, at the end.
 
+
+## Logic and model
+
+**Trim search.** The search is a successive approximation from code 64 (module trim_search in `rtl/sequencer.sv`). Each bit is tried with four readings, and it is cleared when 2^15 sum(S + X) exceeds expected x sum(S), because a higher code raises a and with it mu. The product is formed one bit of sum(S) a clock cycle, from the top, which keeps the mapped logic at 1,071 cells against the 1,694 that a multiplier took (the logic was 378 cells before the search). The search changes the code only while the sequencer is idle, and waits 16 clk cycles (4 us) for the front end before each window; that settling has not been checked on transistors. A search takes 28 readings, about 420 us at 27 C. Afterwards trim holds the result and cal_done stays high until en falls or cal rises again. The search keeps the largest code whose reading does not exceed the expected mu, so it can stop one code (about 0.18 C) below the nearest code; comparing against the expected mu less half a code would centre it. The flow on commit d79cf16 still closes at 4 MHz: setup slack 15.84 ns, hold 0.174 ns, no routing or antenna violation (flow bench).
+
+**Real-number model.** `model/begonia_model.sv` turns the front end's figures into comparator crossings at (v + trip overdrive)/slope after ramp release, and opens a window from the first edge to Tcom after the second. It drives p0 every 5 tau from the start delay, and resolves the held taps 1 ns after the window closes. Its figures come from frontend_tb, vtc_tb and time_tb at -40, 27 and 125 C, through `scripts/model_params.py` into `model/params_tt.json`, and are interpolated quadratically in temperature. At tt and code 64 it reads -39.67, 26.35 and 125.02 C. The block benches run the ring at a fixed 0.25 uA bias, so the model's tau does not follow the chain's, and its counts differ from a transistor reading while mu agrees. Only tt has parameters so far.
+
+**Logic bench.** `benches/logic/model_tb.sv` runs the RTL around the model in Icarus: wake readings at -40, 27 and 125 C, start-pulse readings (one at trim_in 40), a search for the ideal 27 C mu and readings held at its code, a second search, en falling in the S conversion, time-outs with either comparator stuck, and a clean reading after them. Every reading is checked against the counts that the model's own times give, within one, and no logic or model output may ever be unknown. On commit d79cf16 it makes 724 checks over 14 readings and 2 searches with no failure; the planted fault search_sign (the search's comparison reversed) is caught.
+
 ## Crossed corners
 
 The block benches were run once outside CI at four corners that the locked ones do not cover (`make crossed`, configuration `benches/crossed.toml`), on the schematics of commit 471e40a: ss_cold_high (ss, 1.98 V, -40 C, passives high), ff_hot_low (ff, 1.62 V, 125 C, passives low), ff_rc_high (ff, 1.98 V, 125 C, passives high) and ss_rc_low (ss, 1.62 V, -40 C, passives low). Two blocks failed and were mended (the S-mode switch to E and the ramp's top, above). The table gives the main figures after the mends, beside the nearest locked corner.
