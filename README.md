@@ -32,16 +32,19 @@ The host computes mu = (S + X) / (2 S) and T = A mu + B. A and B are fitted by `
 | vtc_ramp | xschem/vtc_ramp.sch | Ramp on cap_mim_m3_1 from a gain-boosted cascoded lvt source |
 | vtc_comp | xschem/vtc_comp.sch | AC-coupled, auto-zeroed threshold comparator (two copies) |
 | tcomp | xschem/tcomp.sch | Time comparator that stores which comparator fired first |
-| ctoi | xschem/ctoi.sch | Constant time-offset injection from replicas of the ring's stages |
+| ctoi | xschem/ctoi.sch | Constant time-offset injection: one line of three replicas of the ring's stage, started when both comparator outputs are up, so the window is \|dt\| + Tcom wide for either sign; a pd input parks the line |
 | gro | xschem/gro.sch | Five-stage current-starved ring, gated by the window, with keepers that hold its phase, a Schmitt tap on stage 1 and clocked taps on stages 2 to 5 that hold while the window is open |
 | sensor_analog, time_path, control_buffers | spice/ | Hand-written levels above the leaves |
-| logic | rtl/ | Sequencer, period counter and phase decoder, in SystemVerilog |
+| logic | rtl/ | Sequencer, trim search, period counter and phase decoder, in SystemVerilog |
+| model | model/begonia_model.sv | Real-number model of the analog chain for the logic bench, with parameters from the block benches (`scripts/model_params.py`, tt only so far) |
 
-The trim search, the real-number model, the drawn front end and the tester procedure are not built yet. They are listed in `signoff/pending`.
+The drawn front end is not built yet, and the model has parameters at tt only. Both are listed in `signoff/pending`. `scripts/trim_procedure.py` is the tester's trim procedure.
 
 ## Logic
 
 The logic counts the ring's periods itself. An 8-bit counter is clocked by the rising edge of tap p0 and cleared asynchronously while ring_rst is high. At the clk edge that first sees both comparator outputs risen, the phase decoder turns the count and the five taps into a count of stage delays, and that value is captured before ring_rst rises. The taps of stages 2 to 5 are held while the window is open, so p0 is the only tap that switches while the ring runs. The counter is read only after the ring has stopped, so its clock domain needs no synchronizer.
+
+The trim search is a successive approximation from code 64. For each bit from the top it takes four readings and clears the bit when 2^15 sum(S + X) exceeds expected x sum(S), because a higher code raises a and with it mu. It waits 16 clk cycles for the front end after each change of code, and a search takes 28 readings, about 420 us. It keeps the largest code whose reading does not exceed the expected mu, so it can end one code (about 0.18 C) below the nearest. You trim a part as `scripts/trim_procedure.py` does: hold it at 27 C, write the expected word, raise cal, wait for cal_done, store trim and drive it onto trim_in from then on.
 
 In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`). Every logic input, p0 among them, passes one adc_bridge with a single threshold at vdd/2. A bridge with a band between its thresholds would show each p0 rise as two rising edges and double every count, so the reading bench fails when Z differs from floor(N) taken from the waveforms.
 
@@ -63,11 +66,11 @@ In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`)
 | en | input | A rising edge wakes the sensor and takes one reading; low powers every block down and holds the logic in reset. Hold en low until vdd is within 1.62 to 1.98 V, and take it low again after vdd has fallen below 1.62 V, because the reference starts only when en rises with the supply up |
 | start | input | A pulse while en is high takes another reading without the wake-up wait |
 | trim_in[6:0] | input | Trim code held by the host. Each code raises a by about 0.1 %; trim at 27 C, where the DAC is monotonic at every corner |
-| cal, expected[15:0] | input | Reserved for the trim search, which is not built yet |
+| cal, expected[15:0] | input | A rising edge of cal starts the trim search against the expected mu, written as mu x 2^16 (`python3 scripts/trim_procedure.py --temp 27` prints the word) |
 | x[12:0], s[11:0], z[11:0] | output | Signed X, S and Z of the last reading, valid until en falls |
 | done | output | High for one clk cycle when a reading is complete |
 | timed_out | output | A conversion of the last reading ran 80 clk cycles past ramp release |
-| trim[6:0], cal_done | output | Trim code in use; end of a search |
+| trim[6:0], cal_done | output | Trim code in use. After a search, trim holds its result and cal_done stays high until en falls or cal rises again; otherwise trim follows trim_in |
 
 ## Results
 
