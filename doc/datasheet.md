@@ -1,0 +1,73 @@
+# begonia-therm datasheet
+
+begonia-therm is a duty-cycled temperature sensor macro for SKY130. Each rising edge of en wakes it, takes one reading in about 25 us and leaves the result on its pins until en falls. The die temperature is computed by the host from two signed counts. The sensor runs from a single 1.62 to 1.98 V supply and a 4 MHz clock from the host, and it is trimmed once, at 27 C.
+
+## Reading the temperature
+
+A reading holds three counts of one time path, each in stage delays of the ring oscillator:
+
+| Count | Meaning |
+|---|---|
+| Z | the constant time offset alone, about 4 |
+| X | signed, a dVBE against VBE, with Z removed |
+| S | VBE + a dVBE, with Z removed, about 1,000 at 27 C |
+
+Form
+
+    mu = (S + X) / (2 S)
+    T  = A mu + B,   A = 710.930 C,  B = -294.218 C
+
+A and B come from `benches/constants.json`, which `scripts/fit_constants.py` fitted from typical transistor readings at -40, 27 and 125 C on commit 0bdd7f5. The ratio cancels the ramp's capacitor and current, the ring's stage delay and Tcom, so the counts may drift with process and supply while mu does not. One code of X is A / (2 S), 0.33 to 0.38 C at 27 C.
+
+## Operation
+
+1. Hold en low until vdd is within 1.62 to 1.98 V. While en is low every analog block is powered down and the logic is held in reset.
+2. Run clk at 4 MHz and raise en. The logic waits 48 clk cycles (12 us) for the reference and the PTAT loop, then converts Z, X and S.
+3. done is high for one clk cycle when the reading is complete. x[12:0], s[11:0] and z[11:0] then hold the counts until en falls or another reading ends. timed_out flags a conversion that ran 80 clk cycles past ramp release.
+4. A pulse on start while en is high takes another reading without the wake-up wait.
+
+## Trim
+
+Trim at 27 C. Hold the part at a known temperature, write expected[15:0] = round(mu x 2^16) with mu = (T - B) / A (`python3 scripts/trim_procedure.py --temp 27` prints it), raise cal and wait for cal_done. The search starts at code 64, decides each bit from four readings, and leaves the code on trim[6:0], where it stays until en falls. Store the code and drive it onto trim_in from then on. Each code raises a by about 0.105 %, about 0.3 C at 27 C, over -6.7 to +6.6 % in all, and the DAC is monotonic at 27 C at every corner (figure below).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | input | 4 MHz; may run while en is low |
+| en | input | rising edge: wake and read; low: power down |
+| start | input | pulse: another reading |
+| trim_in[6:0] | input | trim code from the host |
+| cal, expected[15:0] | input | start the trim search against mu x 2^16 |
+| x[12:0], s[11:0], z[11:0] | output | counts of the last reading |
+| done, timed_out | output | end of a reading, conversion time-out |
+| trim[6:0], cal_done | output | code in use, end of a search |
+
+## Characteristics
+
+The figures below are from transistor-level simulation of the schematics with estimated wire loads. None comes from an extracted layout, because the front end is not drawn yet. Each names its run; the project's README gives every row of the specification.
+
+| Parameter | Condition | Figure | Limit | Run |
+|---|---|---|---|---|
+| Reading error, untrimmed | tt, code 64, -40, 27, 125 C | see the README | within 2 C | CI |
+| Reading error, untrimmed | every corner at its own temperature | see the README | within 10 C | CI |
+| Error after the 27 C trim | -40 and 125 C, tt / ss_cold / ff_hot | +1.07 and +0.52 / -2.62 and +0.45 / +0.72 and -0.13 C | within 3 C | inaccuracy bench, commit aa55a01 |
+| Resolution | one code of X at 27 C | see the README | at most 0.5 C | CI |
+| Supply shift | 1.62 to 1.98 V at 27 C | see the README | within 1 C | CI |
+| First reading | after en rises | see the README | at most 50 us | CI |
+| Input steps across zero | quarter-LSB steps over +-5.5 LSB, tt | no reversal, no missing code, code 0 1.00 LSB wide | monotone, none missing | steps bench, commit fe221d2 |
+| Energy a reading | tt, 27 C, 1.8 V | not measured yet | at most 2 nJ | |
+| Powered down | tt, 27 C | not measured by the power bench yet; ctoi 0.30 nA, gro 0.24 nA and the bias 0.27 nA in a deck of those blocks | at most 50 nA | design notes, commit 9bbbdee |
+
+Mismatch is not covered yet: the PTAT amplifier's offset has a sigma of 2.31 mV against the 0.2 mV that the error budget allows, so a mismatched part can read several degrees off after the trim.
+
+## Curves
+
+![Untrimmed reading error against temperature](plots/reading_error.png)
+
+![Trim DAC at 27 C](plots/trim_dac.png)
+
+![Logic after routing](plots/logic_layout.png)
+
+The plots are made by `scripts/plot_datasheet.py`, and each title names the run behind it.
