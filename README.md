@@ -154,15 +154,18 @@ make check
 
 | Bench | Kind | Prints | Run by |
 |---|---|---|---|
-| reading | deck, logic in d_cosim | error_c, resolution_c, counts, S crossing time | CI |
+| reading | deck, logic in d_cosim | error_c, resolution_c, counts, N, S crossing time | CI |
 | supply | deck, readings at 1.62 and 1.98 V in one run | shift_c | CI |
 | first | deck, first reading and a reading 200 us later | time_us, error_c | CI |
 | loop | deck, PTAT loop gain | phase_margin_deg | CI |
 | startup | deck, from enable | bias_us, ptat_us | CI |
 | ramp_loop_tb | deck, loop gain of the ramp source's gain-boost amplifier at two ramp levels | phase_margin_deg | CI |
-| power | deck, logic as mapped kit cells, clk running | standby_na, energy_nj | `make power` |
+| frontend_tb | deck, front end at codes 0, each bit, 63 and 127 | a, trim DAC weights and carries | CI |
+| logic | command, Icarus: reset bench, and the logic bench around the model | unknown_outputs, failures | CI |
+| flow | command, the stock sky130hd flow and timing at four library corners | setup_slack_ns, hold_slack_ns, violations | CI |
+| power | command with two decks: the chain in d_cosim, then the mapped logic on its recorded inputs | standby_na, energy_nj | `make power` |
 | inaccuracy | command: a 27 C reading, the trim code from it, a reading at the row's temperature | error_c | `make inaccuracy` |
-| steps | deck, VTC inputs from 140 kohm, quarter-LSB steps with the LSB measured in the run | reversals, missing_codes, code0_width_lsb | `make steps` |
+| steps | command: one reading for the LSB, then 44 readings in quarter-LSB steps across zero | reversals, missing_codes, code0_width_lsb | `make steps` |
 
 Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md`, and the design review table is in `doc/design_review.rst`.
 
