@@ -196,18 +196,21 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         work = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        # check the cell list before the long runs
         if absent := missing_cells(netlist):
             raise BenchError("the bench's cell list lacks " + ", ".join(absent))
 
-        # chain with the logic in d_cosim
+        # run the chain with the logic in d_cosim and record the logic's inputs
         chain, chain_log = run_deck(work, "power_chain", deck_text(CHAIN_DECK, header, netlist))
         times = readout.parse_figures(chain_log, TIMES)
         chain_waves = read_waves(work / "chain_waves.txt")
         times["t_end"] = chain_waves["time"][-1]
         (work / "power_sources.inc").write_text(sources_text(chain_waves, times))
 
-        # kit-cell logic on the recorded inputs
+        # replay them into the kit-cell logic
         logic, _ = run_deck(work, "power_logic", deck_text(LOGIC_DECK, header, netlist))
+
+        # check that both decks ran the same reading
         differ = [name for name in COUNTS if logic[name] != chain[name]]
         if differ:
             raise BenchError("the kit-cell logic and d_cosim differ in " + ", ".join(differ))
