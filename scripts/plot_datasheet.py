@@ -21,6 +21,9 @@ ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc" / "plots"
 BITS = (1, 2, 4, 8, 16, 32, 64)
 
+# temperature of each corner where a row gives none (the specification's corners)
+OWN_TEMP = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 125.0}
+
 
 def reading_errors(values):
     """(corner, temperature, error) of every reading row in a values table."""
@@ -29,10 +32,12 @@ def reading_errors(values):
         for row in csv.DictReader(handle):
             if row["row"] not in ("reading_typical", "reading_corners"):
                 continue
-            found = re.match(r"^(\S+) temp=(\S+)$", row["where"])
-            if not found:
+            found = re.match(r"^(\S+)(?: temp=(\S+))?$", row["where"])
+            if not found or (found.group(2) is None and found.group(1) not in OWN_TEMP):
                 raise ValueError(f"unreadable place {row['where']!r}")
-            points[(found.group(1), float(found.group(2)))] = float(row["value"])
+            corner = found.group(1)
+            temp = float(found.group(2)) if found.group(2) else OWN_TEMP[corner]
+            points[(corner, temp)] = float(row["value"])
     if not points:
         raise ValueError(f"{values} holds no reading rows")
     return points

@@ -9,7 +9,7 @@ import plot_datasheet  # noqa: E402
 
 VALUES = """row,where,value,unit,netlist
 reading_typical,tt temp=-40.0,0.3,C,schematic
-reading_corners,ss_cold temp=-40.0,-4.8,C,schematic
+reading_corners,ss_cold,-4.8,C,schematic
 resolution,tt temp=27.0,0.34,C,schematic
 """
 
@@ -18,6 +18,13 @@ def test_reading_rows_only(tmp_path):
     table = tmp_path / "values.csv"
     table.write_text(VALUES)
     assert plot_datasheet.reading_errors(table) == {("tt", -40.0): 0.3, ("ss_cold", -40.0): -4.8}
+
+
+def test_unknown_corner_without_temperature_fails(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text(VALUES.replace("ss_cold,", "nokit_cold,"))
+    with pytest.raises(ValueError):
+        plot_datasheet.reading_errors(table)
 
 
 def test_garbled_place_fails(tmp_path):

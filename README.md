@@ -74,61 +74,57 @@ In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`)
 
 ## Results
 
-The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit 1fe1c52 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the schematics of the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
+The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit f780ed9 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| ptat_phase_margin | at least 45 deg | 61.2 deg (tt), 61.6 (ss_cold), 62.6 (ff_hot) | CI | schematic |
+| ptat_phase_margin | at least 45 deg | 52.5 deg (tt), 53.0 (ss_cold), 54.3 (ff_hot) | CI | schematic |
 | bias_startup | at most 10 us | 0.66 us (tt), 0.76 (ss_cold), 0.61 (ff_hot) | CI | schematic |
-| ptat_startup | at most 10 us | 3.01 us (tt), 4.29 (ss_cold), 2.09 (ff_hot) | CI | schematic |
-| ramp_boost_phase_margin (the project's own row) | at least 45 deg | 67.4 deg (tt), 66.8 (ss_cold), 70.6 (ff_hot) | CI | schematic |
-| reading_typical | within 2 C | +0.33 C at -40 C, -0.54 C at 27 C, +0.28 C at 125 C (tt) | CI | schematic |
-| reading_corners | within 10 C | -0.54 C (tt, 27 C), -4.83 C (ss_cold, -40 C), +0.34 C (ff_hot, 125 C) | CI | schematic |
-| resolution | at most 0.5 C a code | 0.340 C (tt), 0.346 (ss_cold), 0.381 (ff_hot), at 27 C | CI | schematic |
-| energy | at most 2 nJ | not measured: the power bench's run at tt was stopped unfinished after about 160 CPU-minutes | power bench, outside CI | |
-| standby | at most 50 nA | fails: ctoi has no power-down input, so with the bias off its starved delay stages are driven by nothing, settle near mid-supply and draw far more than 50 nA after a supply ramp with en low (design notes). The power bench, which judges the row, has not been run | power bench, outside CI | schematic |
-| inaccuracy | within 3 C | at tt only: +1.77 C at -40 C, +0.49 C at 125 C, trimmed to code 67 from -0.54 C at 27 C; ss_cold and ff_hot not run. The trim code comes from one reading at code 64 by a formula that assumes a linear DAC, which the DAC is not (trim_in) | inaccuracy bench at tt, outside CI, 8b3a6db | schematic |
-| inaccuracy_mismatch | within 3 C | fails: of two mismatch samples at tt and -40 C, one reads +8.62 C after trim (the other +1.97 C, with its trim clamped at code 0) | inaccuracy bench at tt, outside CI, 8b3a6db | schematic |
-| reversals, missing_codes | 0 | not measured: the steps bench cannot run as written, because its second transient reloads the logic's d_cosim instance, which fails (design notes) | steps bench, outside CI | |
-| supply_shift | within 1 C | +0.56 C (tt), +0.33 (ss_cold), +0.60 (ff_hot), from 1.62 to 1.98 V at 27 C | CI | schematic |
-| first_reading_time | at most 50 us | 24.3 us (tt), 29.0 (ss_cold), 22.0 (ff_hot) | CI | schematic |
+| ptat_startup | at most 10 us | 5.05 us (tt), 7.06 (ss_cold), 3.89 (ff_hot) | CI | schematic |
+| ramp_boost_phase_margin (own row) | at least 45 deg | 67.4 deg (tt), 66.8 (ss_cold), 70.6 (ff_hot) | CI | schematic |
+| trim_dac_monotonic (own row) | above 0 steps | 0.86 steps (tt), 0.23 (ss), 0.91 (ff), at 27 C | CI | schematic |
+| reading_typical | within 2 C | +0.11 C at -40 C, -0.55 C at 27 C, +0.24 C at 125 C (tt) | CI | schematic |
+| reading_corners | within 10 C | -0.55 C (tt, 27 C), -4.64 C (ss_cold, -40 C), -0.13 C (ff_hot, 125 C) | CI | schematic |
+| resolution | at most 0.5 C a code | 0.341 C (tt), 0.347 (ss_cold), 0.382 (ff_hot), at 27 C | CI | schematic |
+| energy | at most 2 nJ | not measured: the power bench's logic deck did not finish (pending); its chain deck read 0.895 nJ for the analog supply on the earlier ctoi | power bench, outside CI, c9d4cd5 | schematic |
+| standby | at most 50 nA | not measured by the power bench on the rebuilt ctoi; bias, ctoi and gro alone after a supply ramp: 0.27, 0.30 and 0.24 nA | deck outside the project, 9bbbdee | schematic |
+| inaccuracy | within 3 C | +1.07 and +0.52 C (tt), -2.62 and +0.45 C (ss_cold), +0.72 and -0.13 C (ff_hot), at -40 and 125 C after the 27 C trim | inaccuracy bench, outside CI, aa55a01 | schematic |
+| inaccuracy_mismatch | within 3 C | fails: of two mismatch samples at tt and -40 C, one reads +8.62 C after trim and the other lies beyond the trim range (earlier schematics) | inaccuracy bench, outside CI, 8b3a6db | schematic |
+| reversals, missing_codes | 0 | 0 and 0 at tt, code 0 1.00 LSB wide; ss_cold on the earlier ctoi also 0 and 0; ff_hot not run | steps bench, outside CI, fe221d2 | schematic |
+| supply_shift | within 1 C | +0.25 C (tt), +0.33 (ss_cold), +0.19 (ff_hot), from 1.62 to 1.98 V at 27 C | CI | schematic |
+| first_reading_time | at most 50 us | 24.8 us (tt), 29.5 (ss_cold), 22.5 (ff_hot) | CI | schematic |
 | first_reading_error | within 1 C | 0.00 C at every corner: the first reading equals one taken 200 us later, count for count | CI | schematic |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 15.86 ns setup, 0.17 ns hold, worst of ss at -40 and 100 C, 1.60 V and ff at -40 and 100 C, 1.95 V, with a 5 % derate | flow bench, 3d65a95 | routed layout of the logic |
-| flow_violations | 0 | 0 routing DRC markers, 0 antenna violations | flow bench, 3d65a95 | routed layout of the logic |
-| model_agreement, logic_bench, logic_reset | see the specification | not built | | |
+| logic_bench | 0 failures | 0 (724 checks around the model) | CI | RTL and model |
+| logic_reset | 0 unknown outputs | 0 | CI | RTL |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 15.84 ns setup, 0.17 ns hold, worst of ss at -40 and 100 C, 1.60 V and ff at -40 and 100 C, 1.95 V, with a 5 % derate | CI | routed layout of the logic |
+| flow_violations | 0 | 0 routing DRC markers, 0 antenna violations | CI | routed layout of the logic |
+| model_agreement | within 1 C | not built: the model reads -39.67, 26.35 and 125.02 C at tt against earlier transistor readings of -39.67, 26.46 and 125.28 C | logic bench, d79cf16 | model |
 
-The reading bench takes one reading from enable at code 64, with the logic in d_cosim, at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), which agrees with runs at 4 x tighter tolerances at ss_cold and ff_hot, while at tt the tighter run printed a d_cosim error and is not counted (design notes, pending). In CI it gives:
+The reading bench takes one reading from enable at code 64, with the logic in d_cosim, at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), which agrees with a run at exactly 4 x tighter tolerances at tt, ss_cold and ff_hot (design notes). In CI it gives:
 
-| Corner and temperature | Z | X | S | N | tau | Timepoints | Reading |
-|---|---|---|---|---|---|---|---|
-| tt, -40 C | 2 | -270 | 949 | 2.471 | 4.732 ns | 66,883 | -39.67 C |
-| tt, 27 C | 2 | -102 | 1042 | 2.487 | 3.585 ns | 57,605 | 26.46 C |
-| tt, 125 C | 2 | 194 | 1072 | 2.499 | 2.828 ns | 57,750 | 125.28 C |
-| ss_cold, -40 C | 2 | -256 | 856 | 2.477 | 7.016 ns | 66,945 | -44.83 C |
-| ss_cold, 27 C | 2 | -102 | 1024 | 2.470 | 4.815 ns | 58,316 | 25.85 C |
-| ff_hot, 27 C | 2 | -90 | 930 | 2.565 | 2.952 ns | 55,416 | 26.86 C |
-| ff_hot, 125 C | 2 | 169 | 933 | 2.581 | 2.417 ns | 52,992 | 125.34 C |
+| Corner and temperature | Z | X | S | N | Timepoints | Analysis time in CI |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 4 | -270 | 949 | 4.392 | 64,478 | 548 s |
+| tt, 27 C | 4 | -102 | 1042 | 4.236 | 55,876 | 470 to 487 s |
+| tt, 125 C | 4 | 193 | 1072 | 4.094 | 55,709 | 485 s |
+| ss_cold, -40 C | 4 | -255 | 856 | 4.447 | 63,590 | 540 s |
+| ss_cold, 27 C | 4 | -101 | 1024 | 4.211 | 55,974 | 479 s |
+| ff_hot, 27 C | 4 | -90 | 930 | 4.218 | 53,193 | 463 s |
+| ff_hot, 125 C | 4 | 167 | 933 | 4.133 | 50,836 | 430 s |
 
-The temperature uses A = 708.729 C and B = -293.213 C from `benches/constants.json`, which `scripts/fit_constants.py` fitted from three tt readings on the ring before commit 0331079 (commits 8d78c38 and 93d02b6). Z is 2, not the 4 that the design aims at, because ctoi was not retuned when that commit slowed the ring (pending).
+The temperature uses A = 710.930 C and B = -294.218 C from `benches/constants.json`, which `scripts/fit_constants.py` fitted from the three tt readings on commit 0bdd7f5. The chain has 507 MOSFETs with the bench's host buffers (ctoi 51, gro 119, front end 66). A reading costs about 56,000 timepoints at tt; its analysis took 182 to 260 s with 5 to 9 other runs sharing 8 cores, and 470 to 487 s inside CI, against the 4 CPU-minutes that the plan budgets (pending reading-cost).
 
 Block figures that the rows depend on:
 
 | Figure | Value | Bench, corner and commit |
 |---|---|---|
 | PTAT amplifier offset sigma | 2.31 mV over 30 mismatch samples, against a 0.2 mV budget | amp_offset_tb, tt, afa8753 |
-| PTAT amplifier systematic offset at ff_hot | -0.90 mV at 0.6 V, -0.99 mV at 0.42 V of common mode | amp_offset_tb without mismatch, afa8753 |
-| a at codes 0, 64, 127 | 9.93, 10.49, 11.14 | frontend_tb, tt, 471e40a |
-| dVBE, I_P | 54.4 mV, 1.99 uA | frontend_tb, tt, 471e40a |
-| R2 bottom switch | 225 ohm to ground, 87 ohm to E (273 ohm at ss_cold) | frontend_tb, 471e40a |
-| Stage delay tau with a fixed 0.25 uA bias | 3.552 ns (tt), 4.491 (ss_cold), 3.556 (ff_hot) | time_tb, 81ea558 |
-| Offset injection N = (Tcom + start delay) / tau | 2.48 (tt), 2.52 (ss_cold), 2.67 (ff_hot), against the 4.25 aimed at (design review, C1), because ctoi was not retuned for the slower ring | time_tb, same commit |
-| Worst count against window width | 0.83 LSB (tt), 0.90 (ss_cold), 0.67 (ff_hot), against one | time_tb, same commit |
-| Width of the ten codes of a period | 0.88 to 1.18 LSB (tt), 0.78 to 1.28 (ss_cold), 0.79 to 1.17 (ff_hot) | time_tb, same commit |
-| Ramp slope, 0.2 to 1.2 V, fixed 0.25 uA bias | 0.360 V/us (tt), 0.325 (ss_cold), 0.407 (ff_hot) | vtc_tb, 8d78c38 |
-| Ramp slope near 1.4 V over slope near 0.4 V | 0.998 (tt), 0.996 (ss_cold), 0.997 (ff_hot), 0.987 at ff, 1.62 V, 125 C | vtc_tb, same commit |
-| Ramp step at a comparator trip | -0.042 mV (tt), -0.043 (ss_cold), -0.034 (ff_hot), against 0.05 LSB (0.051 mV at tt) | vtc_tb, same commit |
-| Phase margin of the ramp source's gain-boost loop (own row ramp_boost_phase_margin, at least 45 deg, in CI) | 67.4 deg (tt), 66.8 (ss_cold), 70.6 (ff_hot), 66.7 to 71.2 at the crossed corners | ramp_loop_tb, 91ee567 |
-| Lowest comparator top plate after a 1.40 V step | 0.141 V (tt), 0.210 (ss_cold), 0.039 (ff_hot) | vtc_tb, same commit |
+| a at codes 0, 64, 127 | 9.79, 10.49, 11.18 (X, tt, 27 C) | frontend_tb, CI |
+| Trim DAC | 0.105 % of a a code, -6.7 to +6.6 %, smallest carry 0.23 steps (ss, 27 C) | frontend_tb, CI |
+| Stage delay tau with a fixed 0.25 uA bias | 3.551 ns (tt), 4.494 (ss_cold), 3.556 (ff_hot) | time_tb, 9bbbdee |
+| Offset injection N = (Tcom + start delay) / tau | 4.249 (tt), 4.269 (ss_cold), 4.256 (ff_hot), 4.20 to 4.28 at the crossed corners | time_tb, 9bbbdee |
+| Worst count against window width | 0.85 LSB (tt), 0.94 (ss_cold), 0.71 (ff_hot); 9.08 at ss_rc_low, a counted runt (pending gro-runt) | time_tb, 9bbbdee |
+| Ramp step at a comparator trip | -0.042 mV (tt), -0.043 (ss_cold), -0.034 (ff_hot), against 0.05 LSB | vtc_tb, 8d78c38 |
 
 The block benches were also run at four crossed corners (`make crossed`); the table is in the design notes.
 
@@ -136,7 +132,7 @@ The block benches were also run at four crossed corners (`make crossed`); the ta
 
 You need the tools that CI installs or finds (`.ci/run`): ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
-Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature (13 to 22 minutes of one core):
+Take one transistor reading at 27 C on the typical corner, which prints the counts and the temperature (about 56,000 timepoints, 3 to 8 minutes of one core depending on what else runs):
 
 ```
 make reading-27
@@ -171,6 +167,6 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 ## CI
 
-`.ci/run` installs pytest, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 1fe1c52, with an empty HOME, `.ci/run` took 63 minutes on 8 cores, with one other ngspice run sharing the machine (`make check` 3,758 s), passed the project's 51 tests and ended SIGNOFF OPEN. It met reading_typical, reading_corners, resolution, supply_shift, first_reading_time, first_reading_error, ptat_phase_margin, bias_startup, ptat_startup and the own row ramp_boost_phase_margin at every corner that they name, and caught the planted fault. A second run, on a clean clone of commit be544c1 with nothing else running, took 57 minutes (`make check` 3,442 s) with the same figures. Both are far over the 30 minutes that the specification aims at (pending).
+`.ci/run` installs the Python requirements, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit f780ed9, with an empty HOME, `.ci/run` took 1,199 s (20 minutes) on 8 cores, while two helper simulations shared the machine, passed the project's 150 tests, ended SIGNOFF OPEN with 16 of 23 spec items met, and caught all three planted faults.
 
-CI holds the reading, supply and first benches, the loop, startup and ramp loop benches and the planted fault. A reading costs 1,035 to 1,294 s of analysis in CI, with 9 runs sharing 8 cores, and a supply or first run 2,026 to 2,589 s, against the plan's budget of 4 CPU-minutes a reading (pending), so these benches take nearly all of CI's time. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner), and their rows stay on the pending list: the steps bench cannot run as written, the inaccuracy bench needs about 13 CPU-hours at three corners with its mismatch samples, and the power bench's run at tt was stopped unfinished after about 160 CPU-minutes.
+CI holds the reading, supply and first benches, the block benches that rows use, the logic and flow commands and the planted faults. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner); their rows stay on the pending list with the figures of their last runs.

@@ -50,12 +50,12 @@ The figures below are from transistor-level simulation of the schematics with es
 
 | Parameter | Condition | Figure | Limit | Run |
 |---|---|---|---|---|
-| Reading error, untrimmed | tt, code 64, -40, 27, 125 C | see the README | within 2 C | CI |
-| Reading error, untrimmed | every corner at its own temperature | see the README | within 10 C | CI |
+| Reading error, untrimmed | tt, code 64, -40, 27, 125 C | +0.11, -0.55, +0.24 C | within 2 C | CI, commit f780ed9 |
+| Reading error, untrimmed | ss_cold at -40 C, ff_hot at 125 C | -4.64, -0.13 C | within 10 C | CI, commit f780ed9 |
 | Error after the 27 C trim | -40 and 125 C, tt / ss_cold / ff_hot | +1.07 and +0.52 / -2.62 and +0.45 / +0.72 and -0.13 C | within 3 C | inaccuracy bench, commit aa55a01 |
-| Resolution | one code of X at 27 C | see the README | at most 0.5 C | CI |
-| Supply shift | 1.62 to 1.98 V at 27 C | see the README | within 1 C | CI |
-| First reading | after en rises | see the README | at most 50 us | CI |
+| Resolution | one code of X at 27 C, tt / ss_cold / ff_hot | 0.341 / 0.347 / 0.382 C | at most 0.5 C | CI, commit f780ed9 |
+| Supply shift | 1.62 to 1.98 V at 27 C | +0.25 / +0.33 / +0.19 C | within 1 C | CI, commit f780ed9 |
+| First reading | after en rises | 24.8 / 29.5 / 22.5 us, equal to a settled reading | at most 50 us | CI, commit f780ed9 |
 | Input steps across zero | quarter-LSB steps over +-5.5 LSB, tt | no reversal, no missing code, code 0 1.00 LSB wide | monotone, none missing | steps bench, commit fe221d2 |
 | Energy a reading | tt, 27 C, 1.8 V | not measured yet | at most 2 nJ | |
 | Powered down | tt, 27 C | not measured by the power bench yet; ctoi 0.30 nA, gro 0.24 nA and the bias 0.27 nA in a deck of those blocks | at most 50 nA | design notes, commit 9bbbdee |
@@ -66,7 +66,11 @@ Mismatch is not covered yet: the PTAT amplifier's offset has a sigma of 2.31 mV 
 
 ![Untrimmed reading error against temperature](plots/reading_error.png)
 
+The reading error at code 64, before the trim, at tt over the range and at the slow and fast corners at their own temperatures.
+
 ![Trim DAC at 27 C](plots/trim_dac.png)
+
+a against the trim code at 27 C, built from the weights of the single bits, which add.
 
 ![Logic after routing](plots/logic_layout.png)
 
