@@ -9,14 +9,15 @@ Vbench vbench 0 {vdd}
 Iib ib 0 0.25u
 
 * LSB, Tcom and start delay, measured by the first pass
-.param lsb=5n tcom=15n start=4n
+.param lsb=5n tcom=15n start=4n fall_at=25n rise_at=50n
 .param hold=2.5u
 
 * fixed conversions: reset release, input edges, end of the read
 * The conversions are +20, zero, +1, -1, -20 and +300 LSB, one window that closes on
 * the second p0 edge, and +20 LSB with the ring held 2.5 us before and after the window.
 * Each read comes at least 250 ns after its window has closed.
-.param rel1=50n          inp1={rel1+20n}   inn1={inp1+20*lsb}  end1={inn1+320n}
+.param first_dt={20*lsb}
+.param rel1=50n          inp1={rel1+20n}   inn1={inp1+first_dt} end1={inn1+320n}
 .param rel2={end1+60n}   inp2={rel2+20n}   inn2={inp2}         end2={inn2+320n}
 .param rel3={end2+60n}   inp3={rel3+20n}   inn3={inp3+lsb}     end3={inn3+320n}
 .param rel4={end3+60n}   inn4={rel4+20n}   inp4={inn4+lsb}     end4={inp4+320n}
@@ -25,10 +26,19 @@ Iib ib 0 0.25u
 .param rel7={end6+60n}   inp7={rel7+20n}   inn7={inp7+start+10*lsb-tcom} end7={inn7+320n}
 .param rel8={end7+60n}   inp8={rel8+hold}  inn8={inp8+20*lsb}  end8={inn8+hold}
 
+* fine sweeps across the first fall and the second rise of p0
+* Each closes 30 windows 0.01 LSB apart across the width at which that p0 edge is
+* decided, so that some of them stop n1 at the tap threshold.
+.param fine={end8+60n} period=500n fine_step={0.01*lsb}
+.param fall_dt={fall_at-tcom-0.15*lsb} rise_dt={rise_at-tcom-0.15*lsb}
+.func fall_in(j) {fine+j*period+20n+fall_dt+j*fine_step}
+.func rise_in(j) {fine+(j+30)*period+20n+rise_dt+j*fine_step}
+.func fine_out(j) {fine+j*period+420n}
+
 * sweep of window widths
 * The sweep repeats one conversion every 500 ns, and tinn repeats 0.098 LSB slower
 * than tinp, so each window is 0.098 LSB wider than the one before.
-.param sweep={end8+60n} period=500n step={0.098*lsb} conversions=118
+.param sweep={fine+60*period} step={0.098*lsb} conversions=118
 .param finish={sweep+conversions*period-50n}
 
 * drive the conversions
@@ -43,8 +53,8 @@ Vrst rst_s 0 pwl(0 {vdd}
 + {rel6} {vdd} {rel6+0.1n} 0 {end6} 0 {end6+0.1n} {vdd}
 + {rel7} {vdd} {rel7+0.1n} 0 {end7} 0 {end7+0.1n} {vdd}
 + {rel8} {vdd} {rel8+0.1n} 0 {end8} 0 {end8+0.1n} {vdd}
-+ {sweep} {vdd} {sweep+0.1n} 0 {sweep+400n} 0 {sweep+400.1n} {vdd}
-+ {sweep+period} {vdd} r={sweep})
++ {fine} {vdd} {fine+0.1n} 0 {fine+400n} 0 {fine+400.1n} {vdd}
++ {fine+period} {vdd} r={fine})
 Vtinp tinp_s 0 pwl(0 0
 + {inp1} 0 {inp1+0.1n} {vdd} {end1+20n} {vdd} {end1+20.1n} 0
 + {inp2} 0 {inp2+0.1n} {vdd} {end2+20n} {vdd} {end2+20.1n} 0
@@ -54,8 +64,8 @@ Vtinp tinp_s 0 pwl(0 0
 + {inp6} 0 {inp6+0.1n} {vdd} {end6+20n} {vdd} {end6+20.1n} 0
 + {inp7} 0 {inp7+0.1n} {vdd} {end7+20n} {vdd} {end7+20.1n} 0
 + {inp8} 0 {inp8+0.1n} {vdd} {end8+20n} {vdd} {end8+20.1n} 0
-+ {sweep} 0 {sweep+20n} 0 {sweep+20.1n} {vdd} {sweep+420n} {vdd} {sweep+420.1n} 0
-+ {sweep+period} 0 r={sweep})
++ {fine} 0 {fine+20n} 0 {fine+20.1n} {vdd} {fine+420n} {vdd} {fine+420.1n} 0
++ {fine+period} 0 r={fine})
 Vtinn tinn_s 0 pwl(0 0
 + {inn1} 0 {inn1+0.1n} {vdd} {end1+20n} {vdd} {end1+20.1n} 0
 + {inn2} 0 {inn2+0.1n} {vdd} {end2+20n} {vdd} {end2+20.1n} 0
@@ -65,6 +75,66 @@ Vtinn tinn_s 0 pwl(0 0
 + {inn6} 0 {inn6+0.1n} {vdd} {end6+20n} {vdd} {end6+20.1n} 0
 + {inn7} 0 {inn7+0.1n} {vdd} {end7+20n} {vdd} {end7+20.1n} 0
 + {inn8} 0 {inn8+0.1n} {vdd} {end8+20n} {vdd} {end8+20.1n} 0
++ {fall_in(0)} 0 {fall_in(0)+0.1n} {vdd} {fine_out(0)} {vdd} {fine_out(0)+0.1n} 0
++ {fall_in(1)} 0 {fall_in(1)+0.1n} {vdd} {fine_out(1)} {vdd} {fine_out(1)+0.1n} 0
++ {fall_in(2)} 0 {fall_in(2)+0.1n} {vdd} {fine_out(2)} {vdd} {fine_out(2)+0.1n} 0
++ {fall_in(3)} 0 {fall_in(3)+0.1n} {vdd} {fine_out(3)} {vdd} {fine_out(3)+0.1n} 0
++ {fall_in(4)} 0 {fall_in(4)+0.1n} {vdd} {fine_out(4)} {vdd} {fine_out(4)+0.1n} 0
++ {fall_in(5)} 0 {fall_in(5)+0.1n} {vdd} {fine_out(5)} {vdd} {fine_out(5)+0.1n} 0
++ {fall_in(6)} 0 {fall_in(6)+0.1n} {vdd} {fine_out(6)} {vdd} {fine_out(6)+0.1n} 0
++ {fall_in(7)} 0 {fall_in(7)+0.1n} {vdd} {fine_out(7)} {vdd} {fine_out(7)+0.1n} 0
++ {fall_in(8)} 0 {fall_in(8)+0.1n} {vdd} {fine_out(8)} {vdd} {fine_out(8)+0.1n} 0
++ {fall_in(9)} 0 {fall_in(9)+0.1n} {vdd} {fine_out(9)} {vdd} {fine_out(9)+0.1n} 0
++ {fall_in(10)} 0 {fall_in(10)+0.1n} {vdd} {fine_out(10)} {vdd} {fine_out(10)+0.1n} 0
++ {fall_in(11)} 0 {fall_in(11)+0.1n} {vdd} {fine_out(11)} {vdd} {fine_out(11)+0.1n} 0
++ {fall_in(12)} 0 {fall_in(12)+0.1n} {vdd} {fine_out(12)} {vdd} {fine_out(12)+0.1n} 0
++ {fall_in(13)} 0 {fall_in(13)+0.1n} {vdd} {fine_out(13)} {vdd} {fine_out(13)+0.1n} 0
++ {fall_in(14)} 0 {fall_in(14)+0.1n} {vdd} {fine_out(14)} {vdd} {fine_out(14)+0.1n} 0
++ {fall_in(15)} 0 {fall_in(15)+0.1n} {vdd} {fine_out(15)} {vdd} {fine_out(15)+0.1n} 0
++ {fall_in(16)} 0 {fall_in(16)+0.1n} {vdd} {fine_out(16)} {vdd} {fine_out(16)+0.1n} 0
++ {fall_in(17)} 0 {fall_in(17)+0.1n} {vdd} {fine_out(17)} {vdd} {fine_out(17)+0.1n} 0
++ {fall_in(18)} 0 {fall_in(18)+0.1n} {vdd} {fine_out(18)} {vdd} {fine_out(18)+0.1n} 0
++ {fall_in(19)} 0 {fall_in(19)+0.1n} {vdd} {fine_out(19)} {vdd} {fine_out(19)+0.1n} 0
++ {fall_in(20)} 0 {fall_in(20)+0.1n} {vdd} {fine_out(20)} {vdd} {fine_out(20)+0.1n} 0
++ {fall_in(21)} 0 {fall_in(21)+0.1n} {vdd} {fine_out(21)} {vdd} {fine_out(21)+0.1n} 0
++ {fall_in(22)} 0 {fall_in(22)+0.1n} {vdd} {fine_out(22)} {vdd} {fine_out(22)+0.1n} 0
++ {fall_in(23)} 0 {fall_in(23)+0.1n} {vdd} {fine_out(23)} {vdd} {fine_out(23)+0.1n} 0
++ {fall_in(24)} 0 {fall_in(24)+0.1n} {vdd} {fine_out(24)} {vdd} {fine_out(24)+0.1n} 0
++ {fall_in(25)} 0 {fall_in(25)+0.1n} {vdd} {fine_out(25)} {vdd} {fine_out(25)+0.1n} 0
++ {fall_in(26)} 0 {fall_in(26)+0.1n} {vdd} {fine_out(26)} {vdd} {fine_out(26)+0.1n} 0
++ {fall_in(27)} 0 {fall_in(27)+0.1n} {vdd} {fine_out(27)} {vdd} {fine_out(27)+0.1n} 0
++ {fall_in(28)} 0 {fall_in(28)+0.1n} {vdd} {fine_out(28)} {vdd} {fine_out(28)+0.1n} 0
++ {fall_in(29)} 0 {fall_in(29)+0.1n} {vdd} {fine_out(29)} {vdd} {fine_out(29)+0.1n} 0
++ {rise_in(0)} 0 {rise_in(0)+0.1n} {vdd} {fine_out(30)} {vdd} {fine_out(30)+0.1n} 0
++ {rise_in(1)} 0 {rise_in(1)+0.1n} {vdd} {fine_out(31)} {vdd} {fine_out(31)+0.1n} 0
++ {rise_in(2)} 0 {rise_in(2)+0.1n} {vdd} {fine_out(32)} {vdd} {fine_out(32)+0.1n} 0
++ {rise_in(3)} 0 {rise_in(3)+0.1n} {vdd} {fine_out(33)} {vdd} {fine_out(33)+0.1n} 0
++ {rise_in(4)} 0 {rise_in(4)+0.1n} {vdd} {fine_out(34)} {vdd} {fine_out(34)+0.1n} 0
++ {rise_in(5)} 0 {rise_in(5)+0.1n} {vdd} {fine_out(35)} {vdd} {fine_out(35)+0.1n} 0
++ {rise_in(6)} 0 {rise_in(6)+0.1n} {vdd} {fine_out(36)} {vdd} {fine_out(36)+0.1n} 0
++ {rise_in(7)} 0 {rise_in(7)+0.1n} {vdd} {fine_out(37)} {vdd} {fine_out(37)+0.1n} 0
++ {rise_in(8)} 0 {rise_in(8)+0.1n} {vdd} {fine_out(38)} {vdd} {fine_out(38)+0.1n} 0
++ {rise_in(9)} 0 {rise_in(9)+0.1n} {vdd} {fine_out(39)} {vdd} {fine_out(39)+0.1n} 0
++ {rise_in(10)} 0 {rise_in(10)+0.1n} {vdd} {fine_out(40)} {vdd} {fine_out(40)+0.1n} 0
++ {rise_in(11)} 0 {rise_in(11)+0.1n} {vdd} {fine_out(41)} {vdd} {fine_out(41)+0.1n} 0
++ {rise_in(12)} 0 {rise_in(12)+0.1n} {vdd} {fine_out(42)} {vdd} {fine_out(42)+0.1n} 0
++ {rise_in(13)} 0 {rise_in(13)+0.1n} {vdd} {fine_out(43)} {vdd} {fine_out(43)+0.1n} 0
++ {rise_in(14)} 0 {rise_in(14)+0.1n} {vdd} {fine_out(44)} {vdd} {fine_out(44)+0.1n} 0
++ {rise_in(15)} 0 {rise_in(15)+0.1n} {vdd} {fine_out(45)} {vdd} {fine_out(45)+0.1n} 0
++ {rise_in(16)} 0 {rise_in(16)+0.1n} {vdd} {fine_out(46)} {vdd} {fine_out(46)+0.1n} 0
++ {rise_in(17)} 0 {rise_in(17)+0.1n} {vdd} {fine_out(47)} {vdd} {fine_out(47)+0.1n} 0
++ {rise_in(18)} 0 {rise_in(18)+0.1n} {vdd} {fine_out(48)} {vdd} {fine_out(48)+0.1n} 0
++ {rise_in(19)} 0 {rise_in(19)+0.1n} {vdd} {fine_out(49)} {vdd} {fine_out(49)+0.1n} 0
++ {rise_in(20)} 0 {rise_in(20)+0.1n} {vdd} {fine_out(50)} {vdd} {fine_out(50)+0.1n} 0
++ {rise_in(21)} 0 {rise_in(21)+0.1n} {vdd} {fine_out(51)} {vdd} {fine_out(51)+0.1n} 0
++ {rise_in(22)} 0 {rise_in(22)+0.1n} {vdd} {fine_out(52)} {vdd} {fine_out(52)+0.1n} 0
++ {rise_in(23)} 0 {rise_in(23)+0.1n} {vdd} {fine_out(53)} {vdd} {fine_out(53)+0.1n} 0
++ {rise_in(24)} 0 {rise_in(24)+0.1n} {vdd} {fine_out(54)} {vdd} {fine_out(54)+0.1n} 0
++ {rise_in(25)} 0 {rise_in(25)+0.1n} {vdd} {fine_out(55)} {vdd} {fine_out(55)+0.1n} 0
++ {rise_in(26)} 0 {rise_in(26)+0.1n} {vdd} {fine_out(56)} {vdd} {fine_out(56)+0.1n} 0
++ {rise_in(27)} 0 {rise_in(27)+0.1n} {vdd} {fine_out(57)} {vdd} {fine_out(57)+0.1n} 0
++ {rise_in(28)} 0 {rise_in(28)+0.1n} {vdd} {fine_out(58)} {vdd} {fine_out(58)+0.1n} 0
++ {rise_in(29)} 0 {rise_in(29)+0.1n} {vdd} {fine_out(59)} {vdd} {fine_out(59)+0.1n} 0
 + {sweep} 0 {sweep+20n} 0 {sweep+20.1n} {vdd} {sweep+420n} {vdd} {sweep+420.1n} 0
 + {sweep+period+step} 0 r={sweep})
 Vzero zero_s 0 pwl(0 0 {end1+40n} 0 {end1+40.1n} {vdd} {end2+40n} {vdd} {end2+40.1n} 0)
@@ -92,6 +162,8 @@ let half = v(vring)[0] / 2
 let failures = 0
 let cal_rise = -1
 let cal_late = -1
+let cal_open = -1
+let cal_fall = -1
 let z_rel = -1
 let z_open = -1
 let z_close = -1
@@ -102,21 +174,75 @@ meas tran z_rel when v(rst)=$&half fall=2
 meas tran z_open when v(window)=$&half rise=1 td=$&z_rel
 meas tran z_close when v(window)=$&half fall=1 td=$&z_rel
 meas tran z_first when v(p0)=$&half rise=1 td=$&z_rel
+meas tran cal_open when v(window)=$&half rise=1
+meas tran cal_fall when v(p0)=$&half fall=1 td=$&cal_open
 if cal_rise < 0 or cal_late < cal_rise or z_open < z_rel or z_close < z_open or z_first < z_open
   echo "time_tb: calibration failed"
+  let failures = failures + 1
+end
+if cal_open < 0 or cal_fall < cal_open or cal_rise < cal_fall
+  echo "time_tb: p0 edges of the first conversion not found"
   let failures = failures + 1
 end
 let cal_lsb = (cal_late - cal_rise) / 10
 let cal_tcom = z_close - z_open
 let cal_start = z_first - z_open
+let cal_fall_at = cal_fall - cal_open
+let cal_rise_at = cal_rise - cal_open
+let cal_first_dt = 20 * cal_lsb
 alterparam lsb = $&cal_lsb
 alterparam tcom = $&cal_tcom
 alterparam start = $&cal_start
 set calibration_failures = $&failures
-reset
-echo "time_tb: calibration done, LSB $&cal_lsb s, second pass"
+set first_dt = $&cal_first_dt
+set tcom = $&cal_tcom
+set lsb = $&cal_lsb
+echo "time_tb: calibration done, LSB $&cal_lsb s, searching the p0 edges"
 
-* run the fixed conversions and the sweep
+* find the widths at which the first fall and the second rise of p0 are decided
+* Each search closes the first window at a trial width, reads p0 260 ns later and
+* halves the interval seven times, to 0.005 LSB. Values cross each reset as strings.
+set rising = 0
+set found = ( )
+foreach edge_at $&cal_fall_at $&cal_rise_at
+  let lo = $edge_at - 0.5 * $lsb
+  let hi = $edge_at + 0.1 * $lsb
+  set lo = $&lo
+  set hi = $&hi
+  repeat 7
+    let trial = ($lo + $hi) / 2
+    let probe = trial - $tcom
+    let stop = 70n + trial + 300n
+    set trial = $&trial
+    alterparam first_dt = $&probe
+    reset
+    tran 0.5n $&stop 0 2n
+    let half = v(vring)[0] / 2
+    let probe_close = -1
+    let probe_level = -1
+    meas tran probe_close when v(window)=$&half fall=1
+    let probe_at = probe_close + 260n
+    meas tran probe_level find v(p0) at=$&probe_at
+    let failures = $calibration_failures + (probe_close lt 0) + (probe_level lt -0.5)
+    set calibration_failures = $&failures
+    let moved = (probe_level gt half) eq $rising
+    if moved > 0.5
+      set hi = $trial
+    else
+      set lo = $trial
+    end
+  end
+  let edge_found = ($lo + $hi) / 2
+  set found = ( $found $&edge_found )
+  set rising = 1
+end
+alterparam fall_at = $found[1]
+alterparam rise_at = $found[2]
+alterparam first_dt = $first_dt
+reset
+echo "time_tb: p0 edges decided at $found[1] and $found[2] s, second pass"
+
+* run the fixed conversions, the fine sweeps and the sweep
 stop when v(finished) > 0.5
 tran 0.5n 200u 0 5n
 let half = v(vring)[0] / 2
@@ -147,20 +273,26 @@ let points = length(time)
 let inside = mean((time ge run_open) and (time le run_close)) * points
 let timepoints_per_lsb = inside * tau / (run_close - run_open)
 
-* mark the rises of p0 once, for the period count of every conversion
+* mark the rises and crossings of p0 once, for every conversion
 let above = v(p0) gt half
 let later = time[1, points - 1]
 let rises = above[1, points - 1] gt above[0, points - 2]
+let flips = above[1, points - 1] ne above[0, points - 2]
+let distance = abs(v(p0) - half)
 
 * decode every conversion
-* The fixed conversions come first, then the sweep. Each period count takes every
-* rise of p0 from reset release to the read, as the logic's counter does.
+* The fixed conversions come first, then the two fine sweeps and the sweep. Each
+* period count takes every rise of p0 from reset release to the read, as the
+* logic's counter does.
 let low = v(rst) lt half
 let conversions = floor(mean(low[1, points - 1] gt low[0, points - 2]) * (points - 1) + 0.5)
 let widths = vector(conversions) * 0
 let counts = vector(conversions) * 0
 let worst = 0
+let fine_worst = 0
 let invalid = 0
+let runts = 0
+let margin = half
 set names = ( p20 z p1 m1 m20 long edge hold )
 let k = 0
 while k < conversions
@@ -206,6 +338,18 @@ while k < conversions
   end
   let conv_count = 10 * periods + ring_state - 10 * (ring_state gt 0)
 
+  * look for a runt on p0 as the window closes
+  * A p0 edge that ends within half an LSB of the close is one crossing. Two or more
+  * crossings are a runt, and a p0 that does not cross may still sag towards vdd/2.
+  let crossings = floor(mean(flips and (later gt (w_close - tau / 2)) and (later lt sample)) * (points - 1) + 0.5)
+  if crossings ge 2
+    echo "time_tb: conversion $&k gives a runt on p0"
+    let runts = runts + 1
+  end
+  if crossings = 0
+    let margin = min(margin, vecmin(distance + 2 * half * ((time lt w_close) or (time gt sample))))
+  end
+
   * compare with the window in LSB
   let entry = k - 1
   let widths[entry] = (w_close - w_open) / tau
@@ -213,6 +357,9 @@ while k < conversions
   let conv_error = conv_count - widths[entry]
   if abs(conv_error) > worst
     let worst = abs(conv_error)
+  end
+  if k > 8 and k <= 68
+    let fine_worst = max(fine_worst, abs(conv_error))
   end
   if k <= 8
     set conv = $names[$&k]
@@ -230,17 +377,28 @@ while k < conversions
   end
 end
 let failures = failures + invalid
+
+* each fine sweep must hold the code edge of its p0 edge
+let fall_step = counts[37] - counts[8]
+let rise_step = counts[67] - counts[38]
+if fall_step ne 1 or rise_step ne 1
+  echo "time_tb: a fine sweep misses its p0 edge, steps $&fall_step and $&rise_step"
+  let failures = failures + 1
+end
 echo "time_tb: Tcom $&tcom_ns ns, first p0 edge $&start_ns ns after the window opens"
 echo "start_ns = $&start_ns"
 echo "start_lsb = $&start_lsb"
 echo "n_offset = $&n_offset"
 echo "edge_gap_lsb = $&edge_gap"
 echo "max_error_lsb = $&worst"
+echo "fine_max_error_lsb = $&fine_worst"
+echo "p0_runts = $&runts"
+echo "p0_margin_v = $&margin"
 
 * find the code edges of the sweep
 * An edge lies halfway between the two windows whose counts differ. A count that
 * falls, or rises by more than one, is a code fault.
-let first_count = counts[8]
+let first_count = counts[68]
 let last_count = counts[conversions - 1]
 let code_faults = 0
 let code_width_min_lsb = -1
@@ -250,7 +408,7 @@ if last_count < first_count + 11 or first_count < 0
   let failures = failures + 1
 else
   let edges = vector(last_count - first_count + 1) * 0
-  let k = 9
+  let k = 69
   while k < conversions
     let step_up = counts[k] - counts[k - 1]
     let entry = counts[k] - first_count
