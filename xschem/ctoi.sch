@@ -275,72 +275,85 @@ C {devices/lab_pin.sym} 1460 2730 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 2700 0 0 {name=l169 sig_type=std_logic lab=late_b}
 C {devices/lab_pin.sym} 1460 2700 0 1 {name=l170 sig_type=std_logic lab=vdd}
 T {long feedback, no nfet feedback, as in gro} 1500 2640 0 0 0.2 0.2 {}
-T {window} 0 2900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3100 0 0 {name=MPE1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3070 0 1 {name=l171 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 3130 0 1 {name=l172 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} -20 3100 0 0 {name=l173 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 20 3100 0 1 {name=l174 sig_type=std_logic lab=vdd}
-T {en_b = not(late_b and (tinn or (tinp and zero_b))), minimum gate} 60 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 3100 0 0 {name=MPE2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 3070 0 1 {name=l175 sig_type=std_logic lab=eu}
-C {devices/lab_pin.sym} 380 3130 0 1 {name=l176 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 340 3100 0 0 {name=l177 sig_type=std_logic lab=tinn}
-C {devices/lab_pin.sym} 380 3100 0 1 {name=l178 sig_type=std_logic lab=vdd}
-T {minimum gate} 420 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 3100 0 0 {name=MPE3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 3070 0 1 {name=l179 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 740 3130 0 1 {name=l180 sig_type=std_logic lab=eu}
-C {devices/lab_pin.sym} 700 3100 0 0 {name=l181 sig_type=std_logic lab=tinp}
-C {devices/lab_pin.sym} 740 3100 0 1 {name=l182 sig_type=std_logic lab=vdd}
-T {minimum gate} 780 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 3100 0 0 {name=MPE4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 3070 0 1 {name=l183 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1100 3130 0 1 {name=l184 sig_type=std_logic lab=eu}
-C {devices/lab_pin.sym} 1060 3100 0 0 {name=l185 sig_type=std_logic lab=zero_b}
-C {devices/lab_pin.sym} 1100 3100 0 1 {name=l186 sig_type=std_logic lab=vdd}
-T {minimum gate} 1140 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 3100 0 0 {name=MNE1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 3070 0 1 {name=l187 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1460 3130 0 1 {name=l188 sig_type=std_logic lab=em}
-C {devices/lab_pin.sym} 1420 3100 0 0 {name=l189 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 1460 3100 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {late_b loads like the p0 inverter in gro} 1500 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 3100 0 0 {name=MNE2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 3070 0 1 {name=l191 sig_type=std_logic lab=em}
-C {devices/lab_pin.sym} 1820 3130 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1780 3100 0 0 {name=l193 sig_type=std_logic lab=tinn}
-C {devices/lab_pin.sym} 1820 3100 0 1 {name=l194 sig_type=std_logic lab=vss}
-T {minimum gate} 1860 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MNE3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3270 0 1 {name=l195 sig_type=std_logic lab=em}
-C {devices/lab_pin.sym} 20 3330 0 1 {name=l196 sig_type=std_logic lab=ek}
-C {devices/lab_pin.sym} -20 3300 0 0 {name=l197 sig_type=std_logic lab=tinp}
-C {devices/lab_pin.sym} 20 3300 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {minimum gate} 60 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 3300 0 0 {name=MNE4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 3270 0 1 {name=l199 sig_type=std_logic lab=ek}
-C {devices/lab_pin.sym} 380 3330 0 1 {name=l200 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 340 3300 0 0 {name=l201 sig_type=std_logic lab=zero_b}
-C {devices/lab_pin.sym} 380 3300 0 1 {name=l202 sig_type=std_logic lab=vss}
-T {in Z, tinn alone opens the window} 420 3240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 3300 0 0 {name=CEB m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 720 3270 0 0 {name=l203 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 720 3330 0 0 {name=l204 sig_type=std_logic lab=vss}
-T {local wire} 760 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 3300 0 0 {name=MPO L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 3270 0 1 {name=l205 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1100 3330 0 1 {name=l206 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1060 3300 0 0 {name=l207 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1100 3300 0 1 {name=l208 sig_type=std_logic lab=vdd}
-T {drives the gro gates and the readout window input} 1140 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 3300 0 0 {name=MNO L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 3270 0 1 {name=l209 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1460 3330 0 1 {name=l210 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 3300 0 0 {name=l211 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1460 3300 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {minimum} 1500 3240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 3300 0 0 {name=CEN m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1800 3270 0 0 {name=l213 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1800 3330 0 0 {name=l214 sig_type=std_logic lab=vss}
-T {route to gro and the readout} 1840 3240 0 0 0.2 0.2 {}
+T {window} 0 3100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=MPE1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3270 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 3330 0 1 {name=l172 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l173 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 20 3300 0 1 {name=l174 sig_type=std_logic lab=vdd}
+T {en_b = not(late_b and (tinn or (tinp and zero_b))), minimum gate} 60 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 3300 0 0 {name=MPE2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 3270 0 1 {name=l175 sig_type=std_logic lab=eu}
+C {devices/lab_pin.sym} 380 3330 0 1 {name=l176 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 340 3300 0 0 {name=l177 sig_type=std_logic lab=tinn}
+C {devices/lab_pin.sym} 380 3300 0 1 {name=l178 sig_type=std_logic lab=vdd}
+T {minimum gate} 420 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 3300 0 0 {name=MPE3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 3270 0 1 {name=l179 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 3330 0 1 {name=l180 sig_type=std_logic lab=eu}
+C {devices/lab_pin.sym} 700 3300 0 0 {name=l181 sig_type=std_logic lab=tinp}
+C {devices/lab_pin.sym} 740 3300 0 1 {name=l182 sig_type=std_logic lab=vdd}
+T {minimum gate} 780 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 3300 0 0 {name=MPE4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 3270 0 1 {name=l183 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 3330 0 1 {name=l184 sig_type=std_logic lab=eu}
+C {devices/lab_pin.sym} 1060 3300 0 0 {name=l185 sig_type=std_logic lab=zero_b}
+C {devices/lab_pin.sym} 1100 3300 0 1 {name=l186 sig_type=std_logic lab=vdd}
+T {minimum gate} 1140 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 3300 0 0 {name=MNE1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 3270 0 1 {name=l187 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1460 3330 0 1 {name=l188 sig_type=std_logic lab=em}
+C {devices/lab_pin.sym} 1420 3300 0 0 {name=l189 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 1460 3300 0 1 {name=l190 sig_type=std_logic lab=vss}
+T {late_b loads like the p0 inverter in gro} 1500 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3300 0 0 {name=MNE2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3270 0 1 {name=l191 sig_type=std_logic lab=em}
+C {devices/lab_pin.sym} 1820 3330 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 3300 0 0 {name=l193 sig_type=std_logic lab=tinn}
+C {devices/lab_pin.sym} 1820 3300 0 1 {name=l194 sig_type=std_logic lab=vss}
+T {minimum gate} 1860 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=MNE3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3470 0 1 {name=l195 sig_type=std_logic lab=em}
+C {devices/lab_pin.sym} 20 3530 0 1 {name=l196 sig_type=std_logic lab=ek}
+C {devices/lab_pin.sym} -20 3500 0 0 {name=l197 sig_type=std_logic lab=tinp}
+C {devices/lab_pin.sym} 20 3500 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {minimum gate} 60 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 3500 0 0 {name=MNE4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 3470 0 1 {name=l199 sig_type=std_logic lab=ek}
+C {devices/lab_pin.sym} 380 3530 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 3500 0 0 {name=l201 sig_type=std_logic lab=zero_b}
+C {devices/lab_pin.sym} 380 3500 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {in Z, tinn alone opens the window} 420 3440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 3500 0 0 {name=CEB m=1 value=0.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 720 3470 0 0 {name=l203 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 720 3530 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {local wire} 760 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 3500 0 0 {name=MPO L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 3470 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 3530 0 1 {name=l206 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1060 3500 0 0 {name=l207 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1100 3500 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {drives the gro gates and the readout window input} 1140 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 3500 0 0 {name=MNO L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 3470 0 1 {name=l209 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1460 3530 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 3500 0 0 {name=l211 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1460 3500 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {minimum} 1500 3440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 3500 0 0 {name=CEN m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1800 3470 0 0 {name=l213 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1800 3530 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {route to gro and the readout} 1840 3440 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 2900 0 0 {name=MPLK L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2870 0 1 {name=l315 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 2930 0 1 {name=l316 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l317 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 20 2900 0 1 {name=l318 sig_type=std_logic lab=vdd}
+T {dummy gate, with MNLK the load of the stage 1 keeper on tq1 in gro} 60 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2900 0 0 {name=MNLK L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 2870 0 1 {name=l319 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 2930 0 1 {name=l320 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 2900 0 0 {name=l321 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 380 2900 0 1 {name=l322 sig_type=std_logic lab=vss}
+T {dummy gate, as MNKD1 in gro} 420 2840 0 0 0.2 0.2 {}
