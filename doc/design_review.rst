@@ -315,8 +315,10 @@ coverage exists today. A bench named there that is still on the pending list
        n1 back, and p0 gives a runt that crosses vdd/2 twice: at ss, 1.62 V,
        -40 C with the passives low a window of 5 read 15.
      - high
-     - Not mended yet (pending gro-runt).
-     - ``time_tb`` at the crossed corners, outside CI.
+     - Stage 1's keeper a clocked inverter from the Schmitt output, so p0
+       carries no keeper charge; held taps set by one clocked device.
+     - ``time_tb`` fine sweeps at the seven corners on commit 0ef05f6: no
+       runt, p0 at least 0.43 V from vdd/2 after a close; outside CI.
    * - F4
      - The tight reference of the solver comparison set xtrtol 0.25, which
        ngspice reads as 0, so the comparison was 4 x tighter in chgtol only.

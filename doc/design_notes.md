@@ -113,7 +113,11 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Power-down input of ctoi.** pd parks d1 and d3 low and, through its own inverter, d2 high. These are the states that the idle line holds, so no parking device fights a stage while the bias lines fall. The remaining gate inputs follow the comparator outputs, which are low in power-down. A deck outside the project of bias, ctoi and gro, each on its own supply ramped to 1.8 V in 2 us with pd high (tt, 27 C), reads 0.30 nA in ctoi between 150 and 200 us on commit 9bbbdee, against 29.4 uA on commit 00569b6. Awake and idle, ctoi draws 0.31 nA.
 
-**A counted runt at ss_rc_low (open).** `time_tb` at the crossed corner ss_rc_low on commit 9bbbdee read one window of the sweep as 15 where 5 was right, and one reversal, so max_error_lsb is 9.08 with three code faults. In that window en closed while n1 was falling, and the stage 1 keeper drove n1 back toward p0. p0 sagged from 1.62 to 0.71 V and recovered within about 8 ns, so it counted as a second rise, and the logic's bridge at vdd/2 would count it too. With the sweep moved by half a step (0.049 LSB) the same bench has no fault, so the hazard lies in a band of window widths narrower than 0.1 LSB about that edge, in the capture of n1 in gro. The commit 00569b6 ctoi showed no fault there, but its sweep sampled other window widths.
+**Counted runt as the window closes.** On the schematics of commit 8009637, `time_tb` at ss_rc_low read one window as 15 where 5 was right (max_error_lsb 9.08, 3 code faults, code widths 0.09 to 1.79). en fell while n1 was falling through the Schmitt threshold. Stage 1's keeper, a transmission gate from p0, was enabled about 1 ns later and shared charge between n1 (0.57 V) and p0 (1.62 V). p0 fell to 1.0 V in 0.3 ns and the loop stopped at its unstable point, where p0 equals n1, 76 mV below vdd/2. After about 8 ns at 0.7 V p0 recovered and crossed vdd/2 a second time, across a band of about 30 ps of closing times. Stage 1's keeper is now a clocked inverter from the Schmitt output tq1, so p0 carries no keeper charge, and the unstable point lies within 9 to 74 mV of vdd/2. The pull-up enable is hold_k, from its own inverter with a 1.26 um nfet, because with hold_b the pull-down turned on about 0.2 ns earlier and at ff_hot a rising n1 was counted and then undone. ctoi's late_b carries a matching gate load for the keeper's load on tq1 (commit 0ef05f6). `time_tb` reads no runt and no code fault at the three locked and four crossed corners, N 4.21 to 4.28, the worst count 0.80 to 0.97 LSB and codes 0.79 to 1.38 LSB wide, and p0 comes no closer than 0.43 V to vdd/2 after a close. Any bistable keeper keeps a metastable point; with the mend it is about 1e-17 s of closing time wide at ss_rc_low.
+
+**Held taps flipping in simulation.** The latch that held each tap of stages 2 to 5 while the ring ran flipped within one timestep in 47 of 200 windows of `time_tb` at ss_rc_low at chgtol 1e-15, and never at 1e-16, because the charge of a 1 to 2 fF latch node is below the truncation tolerance. A flipped tap starts its read from the wrong value, which gave a reversal at 12.7 LSB in the same run. Each tap is now held at its reset value by one clocked device, which has nothing to flip, and dummy gates keep the tap output load (commit 0ef05f6).
+
+**Fine sweeps in time_tb.** A band of 0.005 LSB falls between the points of a 0.098 LSB sweep, so `time_tb` now searches the first conversion for the widths at which the first fall and the second rise of p0 are decided, closes 30 windows 0.01 LSB apart across each, and prints `p0_runts` and `p0_margin_v`. On the circuit of commit 8009637 the fine sweeps read no count error at ss_rc_low in two runs, but `p0_margin_v` was 0.10 and 0.12 V, against 0.80 V after the mend (commit d52e332). The bench costs about 43 % more timepoints.
 
 ## Chain
 
