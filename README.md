@@ -74,7 +74,7 @@ In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`)
 
 ## Results
 
-The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit f780ed9 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
+The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit f62d67c (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -83,15 +83,15 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | ptat_startup | at most 10 us | 5.05 us (tt), 7.06 (ss_cold), 3.89 (ff_hot) | CI | schematic |
 | ramp_boost_phase_margin (own row) | at least 45 deg | 67.4 deg (tt), 66.8 (ss_cold), 70.6 (ff_hot) | CI | schematic |
 | trim_dac_monotonic (own row) | above 0 steps | 0.86 steps (tt), 0.23 (ss), 0.91 (ff), at 27 C | CI | schematic |
-| reading_typical | within 2 C | +0.11 C at -40 C, -0.55 C at 27 C, +0.24 C at 125 C (tt) | CI | schematic |
+| reading_typical | within 2 C | +0.22 C at -40 C, -0.55 C at 27 C, +0.18 C at 125 C (tt) | CI | schematic |
 | reading_corners | within 10 C | -0.55 C (tt, 27 C), -4.64 C (ss_cold, -40 C), -0.13 C (ff_hot, 125 C) | CI | schematic |
 | resolution | at most 0.5 C a code | 0.341 C (tt), 0.347 (ss_cold), 0.382 (ff_hot), at 27 C | CI | schematic |
-| energy | at most 2 nJ | not measured: the power bench's logic deck did not finish (pending); its chain deck read 0.895 nJ for the analog supply on the earlier ctoi | power bench, outside CI, c9d4cd5 | schematic |
+| energy | at most 2 nJ | not measured on the current circuit: on the earlier ctoi and 378-cell logic the power bench's two decks read 0.895 nJ analog and 0.208 nJ logic, 1.103 nJ (logic deck run by hand; pending) | power bench, outside CI, d525b69 of branch helper-power | schematic |
 | standby | at most 50 nA | not measured by the power bench on the rebuilt ctoi; bias, ctoi and gro alone after a supply ramp: 0.27, 0.30 and 0.24 nA | deck outside the project, 9bbbdee | schematic |
 | inaccuracy | within 3 C | +1.07 and +0.52 C (tt), -2.62 and +0.45 C (ss_cold), +0.72 and -0.13 C (ff_hot), at -40 and 125 C after the 27 C trim | inaccuracy bench, outside CI, aa55a01 | schematic |
 | inaccuracy_mismatch | within 3 C | fails: of two mismatch samples at tt and -40 C, one reads +8.62 C after trim and the other lies beyond the trim range (earlier schematics) | inaccuracy bench, outside CI, 8b3a6db | schematic |
 | reversals, missing_codes | 0 | 0 and 0 at tt, code 0 1.00 LSB wide; ss_cold on the earlier ctoi also 0 and 0; ff_hot not run | steps bench, outside CI, fe221d2 | schematic |
-| supply_shift | within 1 C | +0.25 C (tt), +0.33 (ss_cold), +0.19 (ff_hot), from 1.62 to 1.98 V at 27 C | CI | schematic |
+| supply_shift | within 1 C | +0.22 C (tt), +0.37 (ss_cold), +0.16 (ff_hot), from 1.62 to 1.98 V at 27 C | CI | schematic |
 | first_reading_time | at most 50 us | 24.8 us (tt), 29.5 (ss_cold), 22.5 (ff_hot) | CI | schematic |
 | first_reading_error | within 1 C | 0.00 C at every corner: the first reading equals one taken 200 us later, count for count | CI | schematic |
 | logic_bench | 0 failures | 0 (724 checks around the model) | CI | RTL and model |
@@ -104,15 +104,15 @@ The reading bench takes one reading from enable at code 64, with the logic in d_
 
 | Corner and temperature | Z | X | S | N | Timepoints | Analysis time in CI |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 4 | -270 | 949 | 4.392 | 64,478 | 548 s |
-| tt, 27 C | 4 | -102 | 1042 | 4.236 | 55,876 | 470 to 487 s |
-| tt, 125 C | 4 | 193 | 1072 | 4.094 | 55,709 | 485 s |
-| ss_cold, -40 C | 4 | -255 | 856 | 4.447 | 63,590 | 540 s |
-| ss_cold, 27 C | 4 | -101 | 1024 | 4.211 | 55,974 | 479 s |
-| ff_hot, 27 C | 4 | -90 | 930 | 4.218 | 53,193 | 463 s |
-| ff_hot, 125 C | 4 | 167 | 933 | 4.133 | 50,836 | 430 s |
+| tt, -40 C | 4 | -270 | 950 | 4.389 | 64,281 | 271 s |
+| tt, 27 C | 4 | -102 | 1042 | 4.232 | 55,573 | 205 to 229 s |
+| tt, 125 C | 4 | 193 | 1073 | 4.086 | 56,931 | 223 s |
+| ss_cold, -40 C | 4 | -255 | 856 | 4.446 | 63,606 | 249 s |
+| ss_cold, 27 C | 4 | -101 | 1024 | 4.210 | 56,430 | 219 s |
+| ff_hot, 27 C | 4 | -90 | 931 | 4.206 | 52,935 | 204 s |
+| ff_hot, 125 C | 4 | 167 | 933 | 4.118 | 50,515 | 186 s |
 
-The temperature uses A = 710.930 C and B = -294.218 C from `benches/constants.json`, which `scripts/fit_constants.py` fitted from the three tt readings on commit 0bdd7f5. The chain has 507 MOSFETs with the bench's host buffers (ctoi 51, gro 119, front end 66). A reading costs about 56,000 timepoints at tt; its analysis took 182 to 260 s with 5 to 9 other runs sharing 8 cores, and 470 to 487 s inside CI, against the 4 CPU-minutes that the plan budgets (pending reading-cost).
+The temperature uses A = 710.930 C and B = -294.218 C from `benches/constants.json`, which `scripts/fit_constants.py` fitted from the three tt readings on commit 0bdd7f5. The chain has 509 MOSFETs with the bench's host buffers (ctoi 53, gro 119, front end 66). A reading at tt and 27 C costs 55,573 timepoints and 205 to 229 s of analysis inside CI, with the other CI runs sharing 8 cores, within the 4 CPU-minutes that the plan budgets.
 
 Block figures that the rows depend on:
 
@@ -121,9 +121,9 @@ Block figures that the rows depend on:
 | PTAT amplifier offset sigma | 2.31 mV over 30 mismatch samples, against a 0.2 mV budget | amp_offset_tb, tt, afa8753 |
 | a at codes 0, 64, 127 | 9.79, 10.49, 11.18 (X, tt, 27 C) | frontend_tb, CI |
 | Trim DAC | 0.105 % of a a code, -6.7 to +6.6 %, smallest carry 0.23 steps (ss, 27 C) | frontend_tb, CI |
-| Stage delay tau with a fixed 0.25 uA bias | 3.551 ns (tt), 4.494 (ss_cold), 3.556 (ff_hot) | time_tb, 9bbbdee |
-| Offset injection N = (Tcom + start delay) / tau | 4.249 (tt), 4.269 (ss_cold), 4.256 (ff_hot), 4.20 to 4.28 at the crossed corners | time_tb, 9bbbdee |
-| Worst count against window width | 0.85 LSB (tt), 0.94 (ss_cold), 0.71 (ff_hot); 9.08 at ss_rc_low, a counted runt (pending gro-runt) | time_tb, 9bbbdee |
+| Stage delay tau with a fixed 0.25 uA bias | 3.553 ns (tt), 4.490 (ss_cold), 3.556 (ff_hot) | time_tb, 0ef05f6 |
+| Offset injection N = (Tcom + start delay) / tau | 4.223 (tt), 4.264 (ss_cold), 4.233 (ff_hot), 4.21 to 4.28 at the crossed corners | time_tb, 0ef05f6 |
+| Worst count against window width | 0.89 LSB (tt), 0.94 (ss_cold), 0.80 (ff_hot), at most 0.97 at the crossed corners, with no runt of p0 in the fine sweeps | time_tb, 0ef05f6 |
 | Ramp step at a comparator trip | -0.042 mV (tt), -0.043 (ss_cold), -0.034 (ff_hot), against 0.05 LSB | vtc_tb, 8d78c38 |
 
 The block benches were also run at four crossed corners (`make crossed`); the table is in the design notes.
@@ -167,6 +167,6 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 ## CI
 
-`.ci/run` installs the Python requirements, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit f780ed9, with an empty HOME, `.ci/run` took 1,199 s (20 minutes) on 8 cores, while two helper simulations shared the machine, passed the project's 150 tests, ended SIGNOFF OPEN with 16 of 23 spec items met, and caught all three planted faults.
+`.ci/run` installs the Python requirements, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit f62d67c, with an empty HOME, `.ci/run` took 798 s (13 minutes) on 8 cores with nothing else running, passed the project's 151 tests, ended SIGNOFF OPEN with 16 of 23 spec items met, and caught all three planted faults. An earlier run on commit f780ed9, before the gro mend and with two other simulations sharing the machine, took 1,199 s with the same verdict.
 
 CI holds the reading, supply and first benches, the block benches that rows use, the logic and flow commands and the planted faults. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner); their rows stay on the pending list with the figures of their last runs.
