@@ -206,7 +206,7 @@ At ff_hot and 125 C, chgtol 1e-16 with xtrtol 7 matches the tighter run within o
 
 With the cap no run lost a period count, at any tolerance, so the cap removes the flop failure above. Two other errors remain. At chgtol 1e-15, S reads 5 to 11 counts high at tt and ff_hot whatever the truncation tolerance, and X 2 to 5 off, against one allowed. The saved waveforms at ff_hot and 27 C show why: the ramp runs 0.5 % slower in both X and S (0.4687 against 0.4711 V/us between 0.2 and 0.6 V), and the S window is 25 ns longer (2,769 against 2,744 ns), while tau agrees within 0.04 % and the ring's bias pin within 10 uV. `vtc_tb` at ff_hot on the same schematics, whose ramp runs on a fixed 0.25 uA, gives the same slope within 1 ppm at chgtol 1e-15, at 2.5e-16 with trtol 1.75 and at 6.25e-17 with trtol 0.5 (0.40695 V/us), and the same again with the 1 ns cap at the first two, so the error lies in what feeds the ramp in the chain, not in the ramp and comparators. Which node carries it is not found yet. At trtol 7, N scatters by up to 0.11 (4.230 to 4.349 at tt between two runs that differ only in bypass, 4.337 against 4.250 at ff_hot for chgtol 1e-16), although the edges that it is measured from are resolved to 80 ps or better. So a setting that passes the comparison needs chgtol at or below about 2.5e-16 and trtol at or below about 2. That costs 4,200 to 5,300 s a reading, about what `benches/options.inc` (chgtol 1e-16, trtol 1, no cap) costs, and whose reading at tt and 27 C on the same schematics agrees with T1 within one count and 0.001 in N (X -126, S 1292, N 4.237, 185,335 timepoints, 4,855 s). `benches/options.inc` therefore stays as it is. On the same schematics it reads Z 4, X -105, S 1086 and N 4.250 at ff_hot and 27 C (164,067 timepoints, 4,258 s) and Z 4, X -330, S 1105 and N 4.199 at ss_cold and -40 C (203,547 timepoints, 5,356 s), the counts of T1 within one (S 1292 against 1291 at tt, the others equal) and N within 0.002 at all three corners. A run at chgtol 2.5e-16 and trtol 0.5 with the cap, which is 4 x tighter than the chgtol 1e-15, trtol 2 setting of the table, read the same again at ff_hot and 27 C (Z 4, X -105, S 1086, N 4.251, 190,496 timepoints, 4,854 s), so that cheaper setting fails its own comparison by 11 counts of S. The comparison that D4 asks of the kept setting, against a run at 4 x tighter than itself (chgtol 2.5e-17, trtol 0.25, `benches/options_tight.inc`), is not made, because such a run would take several hours; the kept setting agrees instead with two looser runs at three corners.
 
-**Why a reading cannot reach 4 CPU-minutes (open).** A ring-only deck outside the project (gro of the schematics of commit d94e2cf with the extracted period counter, tt, a fixed 0.25 uA bias, 1 us of ringing, chgtol 2.5e-16, trtol 1.75, step capped at 1 ns) took 34,007 timepoints and 204 s at a 23.2 ns period, about 790 timepoints a period. The same deck with the taps, keepers and output inverters of stages 2 to 5 removed ran at 12.1 ns and took 35,342 timepoints and 203 s, about 425 a period. Each fast event (a stage, a Schmitt tap or its output inverter switching) costs about 26 to 30 timepoints at this tolerance, so the taps make up about half of the ring's cost. A reading runs the ring for about S tau, 3.7 us at tt plus X and Z, and S must stay near 1,000 for the resolution row, so the ring alone costs about 140,000 timepoints at a tolerance that reads S correctly, or about 70,000 if the taps of stages 2 to 5 were gated while the ring runs and the stages reloaded to keep tau. At the 10 to 30 ms a timepoint that the chain's 5,717 equations cost, that is still 12 to 35 CPU-minutes, against the 4-minute budget, which is listed as missed. Commit 0331079 has since held those taps while the ring runs. A reading of the current chain at tt and 27 C takes 57,605 timepoints and 860 s at the kept setting, and 52,992 to 66,945 timepoints and 775 to 975 s over the seven readings of CI, with 9 runs sharing 8 cores (`signoff run` of `signoff/begonia.toml` on the schematics and benches of commit 8b3a6db), still about three and a half times the budget.
+**Why a reading could not reach 4 CPU-minutes.** A ring-only deck outside the project (gro of the schematics of commit d94e2cf with the extracted period counter, tt, a fixed 0.25 uA bias, 1 us of ringing, chgtol 2.5e-16, trtol 1.75, step capped at 1 ns) took 34,007 timepoints and 204 s at a 23.2 ns period, about 790 timepoints a period. The same deck with the taps, keepers and output inverters of stages 2 to 5 removed ran at 12.1 ns and took 35,342 timepoints and 203 s, about 425 a period. Each fast event (a stage, a Schmitt tap or its output inverter switching) costs about 26 to 30 timepoints at this tolerance, so the taps make up about half of the ring's cost. A reading runs the ring for about S tau, 3.7 us at tt plus X and Z, and S must stay near 1,000 for the resolution row, so the ring alone costs about 140,000 timepoints at a tolerance that reads S correctly, or about 70,000 if the taps of stages 2 to 5 were gated while the ring runs and the stages reloaded to keep tau. At the 10 to 30 ms a timepoint that the chain's 5,717 equations cost, that is still 12 to 35 CPU-minutes, against the 4-minute budget, which is listed as missed. Commit 0331079 has since held those taps while the ring runs. A reading of the current chain at tt and 27 C takes 57,605 timepoints and 860 s at the kept setting, and 52,992 to 66,945 timepoints and 775 to 975 s over the seven readings of CI, with 9 runs sharing 8 cores (`signoff run` of `signoff/begonia.toml` on the schematics and benches of commit 8b3a6db), still about three and a half times the budget. With ctoi at 53 MOSFETs (commits 9bbbdee and 0ef05f6) the chain has 509, and a reading at tt and 27 C now costs 55,573 timepoints and 205 to 229 s of analysis inside CI on commit f62d67c, with the other CI runs sharing 8 cores, within the budget.
 
 **Kept setting against a 4 x tighter run.** The comparison that the previous chain passed was not what it claimed. `benches/options_tight.inc` set `xtrtol=0.25`, and ngspice reads xtrtol as a whole number: a small deck with an XSPICE gate takes exactly the same timepoints at xtrtol 1 and 1.5, and at 0.25, which becomes 0, it stops at once. The tight runs of commit 8b3a6db were therefore 4 x tighter in chgtol alone, and the d_cosim "time reversal" error of the tight run at tt may come from that. A trtol below 1 must be set with `.option trtol`, which ngspice keeps (it only cuts values above 1 when XSPICE devices are present). `benches/options_tight.inc` now sets chgtol 2.5e-17 and trtol 0.25, exactly 4 x tighter than the kept chgtol 1e-16 and trtol 1. On the schematics and logic of commit c3d2c4a (rebuilt ctoi, new trim DAC, resets in always_comb), each corner at its own temperature, copies of the reading deck as `signoff sim` writes it, 7 to 10 runs sharing 8 cores:
 
