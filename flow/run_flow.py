@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "begonia_logic"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+LIBRARY_IN_KIT = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
 # The supply runs from 1.62 to 1.98 V and the die from -40 to 125 C.
 CORNERS = {
@@ -61,6 +61,13 @@ def antenna_violations(text):
     return int(nets[0]) + int(pins[0])
 
 
+def library_folder():
+    """The kit's Liberty folder under $PDK_ROOT."""
+    if not os.environ.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / LIBRARY_IN_KIT
+
+
 def sta_script(results, library):
     """OpenROAD commands that extract the routed layout and time it with one library.
 
@@ -69,7 +76,7 @@ def sta_script(results, library):
     """
     rules = Path(os.environ.get("FLOW_HOME", "")) / "platforms/sky130hd/rcx_patterns.rules"
     lines = [
-        f"read_liberty {LIBRARY / library}",
+        f"read_liberty {library_folder() / library}",
         f"read_db {results / '6_final.odb'}",
         f"read_sdc {results / '6_final.sdc'}",
         "set_propagated_clock [all_clocks]",

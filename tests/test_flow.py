@@ -71,3 +71,9 @@ def test_drc_markers_counted(tmp_path):
 def test_missing_drc_report_fails(tmp_path):
     with pytest.raises(run_flow.FlowError):
         run_flow.route_markers(tmp_path)
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(run_flow.FlowError):
+        run_flow.library_folder()

@@ -1,9 +1,10 @@
 """Known-answer tests of the ring period counter."""
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from icarus import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "period_counter.sv"
@@ -16,18 +17,10 @@ SUMMARY = re.compile(r"^period_counter_tb: (\d+) checks, (\d+) failures$", re.MU
 
 def simulate(rtl, workdir):
     """Compile and run the bench, and return its checks and failures."""
-    compiled = Path(workdir) / "bench.vvp"
-    command = ["iverilog", "-g2012", "-o", str(compiled), str(rtl), str(BENCH)]
-    print("building:", " ".join(command))
-    built = subprocess.run(command, capture_output=True, text=True, timeout=120)
-    assert built.returncode == 0, built.stderr
-    print("running:", compiled)
-    result = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr
-    print(result.stdout[-1500:])
-    found = SUMMARY.findall(result.stdout)
+    stdout = run_bench([rtl], BENCH, workdir)
+    found = SUMMARY.findall(stdout)
     assert len(found) == 1, "expected one summary line"
-    verdicts = re.findall(r"^period_counter_tb: (PASS|FAIL)$", result.stdout, re.MULTILINE)
+    verdicts = re.findall(r"^period_counter_tb: (PASS|FAIL)$", stdout, re.MULTILINE)
     checks, failures = (int(value) for value in found[0])
     assert verdicts == ["PASS" if failures == 0 else "FAIL"]
     return checks, failures

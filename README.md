@@ -44,7 +44,7 @@ The drawn front end is not built yet, and the model has parameters at tt only. B
 
 The logic counts the ring's periods itself. An 8-bit counter is clocked by the rising edge of tap p0 and cleared asynchronously while ring_rst is high. At the clk edge that first sees both comparator outputs risen, the phase decoder turns the count and the five taps into a count of stage delays, and that value is captured before ring_rst rises. The taps of stages 2 to 5 are held while the window is open, so p0 is the only tap that switches while the ring runs. The counter is read only after the ring has stopped, so its clock domain needs no synchronizer.
 
-The trim search is a successive approximation from code 64. For each bit from the top it takes four readings and clears the bit when 2^15 sum(S + X) exceeds expected x sum(S), because a higher code raises a and with it mu. It waits 16 clk cycles for the front end after each change of code, and a search takes 28 readings, about 420 us. It keeps the largest code whose reading does not exceed the expected mu, so it can end one code (about 0.18 C) below the nearest. You trim a part as `scripts/trim_procedure.py` does: hold it at 27 C, write the expected word, raise cal, wait for cal_done, store trim and drive it onto trim_in from then on.
+The trim search is a successive approximation from code 64. For each bit from the top it takes four readings and clears the bit when 2^15 sum(S + X) exceeds expected x sum(S), because a higher code raises a and with it mu. It waits 16 clk cycles for the front end after each change of code, and a search takes 28 readings, about 420 us on the model (logic bench, commit d79cf16). It keeps the largest code whose reading does not exceed the expected mu, so it can end one code (about 0.18 C) below the nearest. You trim a part as `scripts/trim_procedure.py` does: hold it at 27 C, write the expected word, raise cal, wait for cal_done, store trim and drive it onto trim_in from then on.
 
 In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`). Every logic input, p0 among them, passes one adc_bridge with a single threshold at vdd/2. A bridge with a band between its thresholds would show each p0 rise as two rising edges and double every count, so the reading bench fails when Z differs from floor(N) taken from the waveforms.
 

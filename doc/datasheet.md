@@ -1,6 +1,6 @@
 # begonia-therm datasheet
 
-begonia-therm is a duty-cycled temperature sensor macro for SKY130. Each rising edge of en wakes it, takes one reading in about 25 us and leaves the result on its pins until en falls. The die temperature is computed by the host from two signed counts. The sensor runs from a single 1.62 to 1.98 V supply and a 4 MHz clock from the host, and it is trimmed once, at 27 C.
+begonia-therm is a duty-cycled temperature sensor macro for SKY130. Each rising edge of en wakes it, takes one reading in 22.5 to 29.5 us (first bench in CI on commit f62d67c) and leaves the result on its pins until en falls. The die temperature is computed by the host from two signed counts. The sensor runs from a single 1.62 to 1.98 V supply and a 4 MHz clock from the host, and it is trimmed once, at 27 C.
 
 ## Reading the temperature
 
@@ -17,7 +17,7 @@ Form
     mu = (S + X) / (2 S)
     T  = A mu + B,   A = 710.930 C,  B = -294.218 C
 
-A and B come from `benches/constants.json`, which `scripts/fit_constants.py` fitted from typical transistor readings at -40, 27 and 125 C on commit 0bdd7f5. The ratio cancels the ramp's capacitor and current, the ring's stage delay and Tcom, so the counts may drift with process and supply while mu does not. One code of X is A / (2 S), 0.33 to 0.38 C at 27 C.
+A and B come from `benches/constants.json`, which `scripts/fit_constants.py` fitted from typical transistor readings at -40, 27 and 125 C on commit 0bdd7f5. The ratio cancels the ramp's capacitor and current, the ring's stage delay and Tcom, so the counts may drift with process and supply while mu does not. One code of X is A / (2 S), 0.34 to 0.38 C at 27 C (reading bench in CI on commit f62d67c).
 
 ## Operation
 
@@ -28,7 +28,7 @@ A and B come from `benches/constants.json`, which `scripts/fit_constants.py` fit
 
 ## Trim
 
-Trim at 27 C. Hold the part at a known temperature, write expected[15:0] = round(mu x 2^16) with mu = (T - B) / A (`python3 scripts/trim_procedure.py --temp 27` prints it), raise cal and wait for cal_done. The search starts at code 64, decides each bit from four readings, and leaves the code on trim[6:0], where it stays until en falls. Store the code and drive it onto trim_in from then on. Each code raises a by about 0.105 %, about 0.3 C at 27 C, over -6.7 to +6.6 % in all, and the DAC is monotonic at 27 C at every corner (figure below).
+Trim at 27 C. Hold the part at a known temperature, write expected[15:0] = round(mu x 2^16) with mu = (T - B) / A (`python3 scripts/trim_procedure.py --temp 27` prints it), raise cal and wait for cal_done. The search starts at code 64, decides each bit from four readings, and leaves the code on trim[6:0], where it stays until en falls. Store the code and drive it onto trim_in from then on. Each code raises a by about 0.105 %, about 0.3 C at 27 C, over -6.7 to +6.6 % in all, and the DAC is monotonic at 27 C at every corner (frontend_tb in CI on commit f62d67c, figure below).
 
 ## Pins
 
