@@ -22,7 +22,9 @@ xben en_src 0 0 host host en sky130_fd_sc_hd__buf_2
 xbst start_src 0 0 host host start sky130_fd_sc_hd__buf_2
 xblo 0 0 0 host host lo sky130_fd_sc_hd__buf_1
 
+* cal low, and the host holds expected[15:0] low
 xmacro clk en start trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 + s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
 + z11 z10 z9 z8 z7 z6 z5 z4 z3 z2 z1 z0

@@ -14,7 +14,7 @@ begonia-therm power: the kit-cell logic on the chain's recorded inputs
 * the logic on its own supply branch
 vlogic vdd logic_vdd 0
 xlogic clk en lo trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 lo
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + p4 p3 p2 p1 p0 tinp tinn sign
 + x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 + s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0

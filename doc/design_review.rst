@@ -11,7 +11,8 @@ reading of the circuit itself added P1. After the phase-reading chain, one
 more reviewer with no part in the change broke the leaner time path five ways
 (E1 to E5), and measurements of the front end added M1 and M2. Reading the
 rebuilt offset injection, the new trim DAC and the solver comparison against
-their own runs added F1 to F4. No limit of the specification was eased for any
+their own runs added F1 to F4, and reading the macro's wiring against the
+logic's ports added G1. No limit of the specification was eased for any
 of them.
 
 The last column says which bench or run covers each finding, and whether that
@@ -326,3 +327,9 @@ coverage exists today. A bench named there that is still on the pending list
      - trtol below 1 set with ``.option trtol``; the comparison redone at tt,
        ss_cold and ff_hot.
      - Design notes comparison on commit c3d2c4a.
+   * - G1
+     - The macro tied expected[15:0] to vss, so cal searched against mu = 0
+       and ended at code 0.
+     - high
+     - expected[15:0] brought out as macro ports.
+     - Own row macro_logic_inputs, in CI.

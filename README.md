@@ -83,6 +83,7 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | ptat_startup | at most 10 us | 5.05 us (tt), 7.06 (ss_cold), 3.89 (ff_hot) | CI | schematic |
 | ramp_boost_phase_margin (own row) | at least 45 deg | 67.4 deg (tt), 66.8 (ss_cold), 70.6 (ff_hot) | CI | schematic |
 | trim_dac_monotonic (own row) | above 0 steps | 0.86 steps (tt), 0.23 (ss), 0.91 (ff), at 27 C | CI | schematic |
+| macro_logic_inputs (own row) | 0 pins | 0 of 35 logic inputs tied to a supply or unconnected in the macro | wiring bench, `signoff sim` on the mended macro | macro netlist |
 | reading_typical | within 2 C | +0.22 C at -40 C, -0.55 C at 27 C, +0.18 C at 125 C (tt) | CI | schematic |
 | reading_corners | within 10 C | -0.55 C (tt, 27 C), -4.64 C (ss_cold, -40 C), -0.13 C (ff_hot, 125 C) | CI | schematic |
 | resolution | at most 0.5 C a code | 0.341 C (tt), 0.347 (ss_cold), 0.382 (ff_hot), at 27 C | CI | schematic |
