@@ -74,7 +74,7 @@ In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`)
 
 ## Results
 
-The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit f62d67c (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
+The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit 50ed38f (`signoff run signoff/begonia.toml`), whose figures equal those of the earlier run on commit f62d67c wherever both have the row, on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | ptat_startup | at most 10 us | 5.05 us (tt), 7.06 (ss_cold), 3.89 (ff_hot) | CI | schematic |
 | ramp_boost_phase_margin (own row) | at least 45 deg | 67.4 deg (tt), 66.8 (ss_cold), 70.6 (ff_hot) | CI | schematic |
 | trim_dac_monotonic (own row) | above 0 steps | 0.86 steps (tt), 0.23 (ss), 0.91 (ff), at 27 C | CI | schematic |
-| macro_logic_inputs (own row) | 0 pins | 0 of 35 logic inputs tied to a supply or unconnected in the macro | wiring bench, `signoff sim` on the mended macro | macro netlist |
+| macro_logic_inputs (own row) | 0 pins | 0 of 35 logic inputs tied to a supply or unconnected in the macro | CI | macro netlist |
 | reading_typical | within 2 C | +0.22 C at -40 C, -0.55 C at 27 C, +0.18 C at 125 C (tt) | CI | schematic |
 | reading_corners | within 10 C | -0.55 C (tt, 27 C), -4.64 C (ss_cold, -40 C), -0.13 C (ff_hot, 125 C) | CI | schematic |
 | resolution | at most 0.5 C a code | 0.341 C (tt), 0.347 (ss_cold), 0.382 (ff_hot), at 27 C | CI | schematic |
@@ -101,7 +101,7 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | flow_violations | 0 | 0 routing DRC markers, 0 antenna violations | CI | routed layout of the logic |
 | model_agreement | within 1 C | not built: the model reads -39.67, 26.35 and 125.02 C at tt against earlier transistor readings of -39.67, 26.46 and 125.28 C | logic bench, d79cf16 | model |
 
-The reading bench takes one reading from enable at code 64, with the logic in d_cosim, at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), which agrees with a run at exactly 4 x tighter tolerances at tt, ss_cold and ff_hot (design notes). In CI it gives:
+The reading bench takes one reading from enable at code 64, with the logic in d_cosim, at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), which agrees with a run at exactly 4 x tighter tolerances at tt, ss_cold and ff_hot (design notes). In CI on commit f62d67c it gave:
 
 | Corner and temperature | Z | X | S | N | Timepoints | Analysis time in CI |
 |---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The reading bench takes one reading from enable at code 64, with the logic in d_
 | ff_hot, 27 C | 4 | -90 | 931 | 4.206 | 52,935 | 204 s |
 | ff_hot, 125 C | 4 | 167 | 933 | 4.118 | 50,515 | 186 s |
 
-The temperature uses A = 710.930 C and B = -294.218 C from `benches/constants.json`, which `scripts/fit_constants.py` fitted from the three tt readings on commit 0bdd7f5. The chain has 509 MOSFETs with the bench's host buffers (ctoi 53, gro 119, front end 66). A reading at tt and 27 C costs 55,573 timepoints and 205 to 229 s of analysis inside CI, with the other CI runs sharing 8 cores, within the 4 CPU-minutes that the plan budgets.
+The temperature uses A = 710.930 C and B = -294.218 C from `benches/constants.json`, which `scripts/fit_constants.py` fitted from the three tt readings on commit 0bdd7f5. The chain has 509 MOSFETs with the bench's host buffers (ctoi 53, gro 119, front end 66). A reading at tt and 27 C costs 55,573 timepoints and 205 to 229 s of analysis inside that CI run, with the other CI runs sharing 8 cores, within the 4 CPU-minutes that the plan budgets. In the CI run on commit 50ed38f the same readings took the same timepoints and counts, but 433 to 570 s of analysis (455 s at tt and 27 C), because this machine ran about twice as slow that day, so the budget held on the first run and not on the second.
 
 Block figures that the rows depend on:
 
@@ -168,6 +168,6 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 ## CI
 
-`.ci/run` installs the Python requirements, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit f62d67c, with an empty HOME, `.ci/run` took 798 s (13 minutes) on 8 cores with nothing else running, passed the project's 151 tests, ended SIGNOFF OPEN with 16 of 23 spec items met, and caught all three planted faults. An earlier run on commit f780ed9, before the gro mend and with two other simulations sharing the machine, took 1,199 s with the same verdict.
+`.ci/run` installs the Python requirements, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 50ed38f, with an empty HOME, `.ci/run` took 1,854 s (31 minutes) on 8 cores with nothing else running, passed the project's 159 tests, ended SIGNOFF OPEN with 17 of 24 spec items met, and caught all three planted faults. The same check on commit f62d67c, one row fewer, took 798 s (13 minutes); the simulations of the later run took the same timepoints about twice as long. An earlier run on commit f780ed9, before the gro mend and with two other simulations sharing the machine, took 1,199 s with the same verdict.
 
 CI holds the reading, supply and first benches, the block benches that rows use, the logic and flow commands and the planted faults. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner); their rows stay on the pending list with the figures of their last runs.
