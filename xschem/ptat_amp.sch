@@ -38,12 +38,12 @@ C {devices/lab_pin.sym} 1620 270 0 1 {name=l17 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M6 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M6 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l22 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {tail 0.25 uA, weak inversion keeps VDS 0.1 V at 125 C} 2040 335 0 0 0.2 0.2 {}
+T {tail 1 uA, weak inversion keeps VDS 0.1 V at 125 C. Four times the sink, because the pair's gm grows with the current and the loads' only with its root} 2040 335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=M7 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l25 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l26 sig_type=std_logic lab=inp}
@@ -85,34 +85,34 @@ C {devices/lab_pin.sym} 2020 570 0 1 {name=l53 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l54 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 600 0 0 {name=M15 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=M15 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 630 0 1 {name=l57 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l58 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {lvt keeps o1 above the pair at -40 C; short L keeps the mirror pole near 1 MHz} 2440 635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 600 0 0 {name=M16 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {regular Vt, 32 um2 a side, for 0.57 of the 0.69 mV offset sigma (lvt loads of 4 um2 gave 2.66 mV). At ss_cold d1 sits at 0.37 V, 0.44 V under the pair's gates} 2440 635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=M16 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l61 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l62 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M17 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M17 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l65 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l66 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=M18 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=M18 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l69 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l70 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=M19 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=M19 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l73 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l74 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {same density as the load, no systematic offset} 840 935 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=M20 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M20 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l77 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l78 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l79 sig_type=std_logic lab=vdd}
@@ -122,22 +122,22 @@ C {devices/lab_pin.sym} 1620 870 0 1 {name=l81 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l82 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 900 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=M22 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=M22 L=2 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 870 0 1 {name=l85 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l86 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {x6 mirror, 0.75 uA into the pg diode. L = 2 takes the n2 pole out of the crossover} 2040 935 0 0 0.2 0.2 {}
+T {x1.5 mirror, 0.75 uA into the pg diode. L = 2 takes the n2 pole out of the crossover} 2040 935 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=M23 L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 930 0 1 {name=l89 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2380 900 0 0 {name=l90 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2420 870 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 900 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {density of the 2 uA sources (40/2); its gm sets the pg pole, and the low impedance rejects kicks} 2440 935 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 900 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 900 0 0 {name=C1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 870 0 0 {name=l93 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 2800 930 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {dominant pole, about 1 pF} 2840 935 0 0 0.2 0.2 {}
+T {dominant pole, about 4 pF for the pair's fourfold gm} 2840 935 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l95 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l96 sig_type=std_logic lab=pdb}
@@ -148,12 +148,12 @@ C {devices/lab_pin.sym} 420 1230 0 1 {name=l99 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l100 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l102 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M35 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M35 L=2 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l103 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l104 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l105 sig_type=std_logic lab=ks}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {about 6.5 ib pulls o1 onto the clamp. L = 2 keeps the load on nbias small, so the sinks work 0.3 us after enable} 840 1235 0 0 0.2 0.2 {}
+T {about 26 ib pulls o1 onto the clamp, scaled with C1. L = 2 keeps the load on nbias small, so the sinks work 0.3 us after enable} 840 1235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l107 sig_type=std_logic lab=ks}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l108 sig_type=std_logic lab=kick}
@@ -171,18 +171,18 @@ C {devices/lab_pin.sym} 2020 1170 0 1 {name=l115 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l116 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 2020 1230 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1200 0 0 {name=M36 L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=M36 L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1230 0 1 {name=l119 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 2380 1200 0 0 {name=l120 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 2420 1170 0 1 {name=l121 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 2420 1200 0 1 {name=l122 sig_type=std_logic lab=vdd}
-T {clamp near the load density, so o1 lands near its operating point} 2440 1235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=M37 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {clamp of the loads' Vt near their density, so o1 lands near its operating point} 2440 1235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=M37 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1230 0 1 {name=l123 sig_type=std_logic lab=cs}
 C {devices/lab_pin.sym} 2780 1200 0 0 {name=l124 sig_type=std_logic lab=kickb}
 C {devices/lab_pin.sym} 2820 1170 0 1 {name=l125 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2820 1200 0 1 {name=l126 sig_type=std_logic lab=vdd}
-T {switch on the vdd side has the full VSG at ss_cold, where on the o1 side it let o1 fall 0.2 V under the clamp. L = 1 keeps its leakage off o1 at ff_hot} 2840 1235 0 0 0.2 0.2 {}
+T {switch on the vdd side has the full VSG at ss_cold, where on the o1 side it let o1 fall 0.2 V under the clamp. L = 1 keeps its leakage off o1 at ff_hot, and W = 4 passes the fourfold kick} 2840 1235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M38 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l127 sig_type=std_logic lab=kickb}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l128 sig_type=std_logic lab=kick}
