@@ -75,11 +75,12 @@ $(SIGNED): all
 $(CHAIN): all
 	signoff sim benches/chain.toml $@ --corner $(CORNER)
 
-# block benches at the crossed corners, outside CI
+# block benches at the crossed corners, outside CI; the chain reading at one crossing with
+#   signoff sim benches/crossed.toml reading --corner ff_hot_low --at temp=125
 CROSSED := ss_cold_high,ff_hot_low,ff_rc_high,ss_rc_low
 
 crossed: netlist
-	signoff sim benches/crossed.toml bias_tb frontend_tb vtc_tb time_tb ramp_loop_tb loop startup --corner $(CROSSED)
+	signoff sim benches/crossed.toml bias_tb frontend_tb vtc_tb time_tb ramp_loop_tb loop startup amp_offset_tb --corner $(CROSSED)
 
 # the logic through the stock flow, timed at the slow and fast libraries
 flow:

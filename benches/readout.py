@@ -82,9 +82,9 @@ def trim_code(error_c, x_count, s_count, constants, code=64):
     """Trim code that cancels a reading error measured at one temperature.
 
     The formula assumes a linear DAC, in which each code step moves ln a by
-    the front end's mean gain, and mu by mu (1 - mu) of that. The DAC is not
-    monotonic (code 63 gives a larger a than code 64), so the code returned
-    can land several mean steps from the one that a search would find.
+    the front end's mean gain, and mu by mu (1 - mu) of that. The bits weigh
+    within a few tenths of a step of 2^k at 27 C, so the code returned lies
+    near the one that the logic's search would find, but is not that search.
     """
     mu = ratio_mu(x_count, s_count)
     step_c = constants["a_c"] * mu * (1.0 - mu) * constants["trim_gain_per_code"]

@@ -280,8 +280,9 @@ coverage exists today. A bench named there that is still on the pending list
      - high
      - The offset must reach the budget's 0.2 mV sigma, or be removed by
        chopping or auto-zero of the PTAT amplifier.
-     - ``amp_offset_tb`` (2.31 mV sigma), inaccuracy_mismatch outside CI;
-       not mended (pending).
+     - ``amp_offset_tb``: 0.71 mV sigma over 8 samples after the loads went
+       to regular Vt at four times the tail current (2.31 mV before); the
+       pair's 0.37 mV remains, so not mended (pending).
    * - M2
      - The DAC's bits were sized by W/L at several lengths, not built from
        one unit, so their weights did not follow the code (code 63 above code

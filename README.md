@@ -119,7 +119,7 @@ Block figures that the rows depend on:
 
 | Figure | Value | Bench, corner and commit |
 |---|---|---|
-| PTAT amplifier offset sigma | 2.31 mV over 30 mismatch samples, against a 0.2 mV budget | amp_offset_tb, tt, afa8753 |
+| PTAT amplifier offset sigma | 0.71 mV over 8 mismatch samples (0.69 mV predicted from each device's share), against a 0.2 mV budget | amp_offset_tb, tt, 97cdf90 |
 | a at codes 0, 64, 127 | 9.79, 10.49, 11.18 (X, tt, 27 C) | frontend_tb, CI |
 | Trim DAC | 0.105 % of a a code, -6.7 to +6.6 %, smallest carry 0.23 steps (ss, 27 C) | frontend_tb, CI |
 | Stage delay tau with a fixed 0.25 uA bias | 3.553 ns (tt), 4.490 (ss_cold), 3.556 (ff_hot) | time_tb, 0ef05f6 |

@@ -32,6 +32,8 @@ With the mirror into the pg diode at L = 2 and the compensation capacitor cut fr
 
 **Systematic offset at ff_hot.** The first amplifier showed -3.2 mV of offset at ff_hot (`amp_offset_tb` without mismatch), first put down to its 28 dB of loop gain. The cause was leakage into o1 from the minimum-length switch between the start-up clamp and o1: removing the switch alone gave -0.6 mV. Stronger or lvt switches leaked -5.5 to -6.7 mV. The clamp diode's source is now switched from vdd, which gives the switch the whole supply as VSG, with L = 1. The offset at ff_hot is now -0.90 mV at 0.6 V and -0.99 mV at 0.42 V of common mode, and the sigma over 30 mismatch samples at tt is 2.31 mV (`amp_offset_tb`), against 2.39 mV before (commit afa8753).
 
+**Amplifier loads at regular Vt.** The offset was taken apart device by device: a 1 mV step in series with one gate of `amp_offset_tb` at tt, without mismatch, gives that device's share, which the kit's threshold mismatch coefficient (3.36 mV um for nfet_01v8, 5.86 for pfet_01v8 and 10.89 for pfet_01v8_lvt, over the square root of W L) turns into a sigma. On the schematics of commit a100088 this predicts 2.66 mV, of which 2.62 mV comes from the four lvt loads (1.31 mV each) and 0.37 mV from the pair. A load's share is 0.227, 0.240 and 0.244 of its threshold step at -40, 27 and 125 C, so it is nearly constant, not PTAT, and the 27 C trim does not remove it (the note above assumed the opposite). The loads are now regular-Vt devices of W 2 um and L 8 um, two a side, and the tail carries 1 uA instead of 0.25 uA, because the pair's gm in weak inversion grows with the current and the loads' only with its root. The second stage keeps the loads' current density (0.5 uA), M22 becomes a x1.5 mirror, so pg still carries 0.75 uA, C1 goes from 22 to 44 um a side (about 4 pF) for the fourfold gm, and the o1 kick (M35) grows four times with it. The prediction is now 0.69 mV at tt (0.66 and 0.73 mV at -40 and 125 C), of which 0.57 mV from the loads and 0.37 mV from the pair, and 8 mismatch samples read 0.71 mV sigma. On the way, C1 at 31 um a side gave 42 deg of phase margin, and the fourfold kick with the old lvt clamp left o1 0.4 V above its operating point, so the PTAT start-up took 11.1 us at ss_cold. The clamp is now of the loads' Vt, and its vdd switch four times wider. `loop` reads 58.0, 59.1 and 58.9 deg at tt, ss_cold and ff_hot, and 55.1 to 62.1 deg at the crossed corners; `startup` reads 5.20, 7.70 and 3.62 us, and at most 7.67 us at the crossed corners. The systematic offset is +0.07, +0.06 and -0.57 mV at tt, ss_cold and ff_hot, and +0.43 mV at ss_cold and ss_rc_low with the input at 0.85 V, where d1 sits at 0.37 V, 0.44 V under the pair's gates. The amplifier draws 2.9 uA against 1.7 uA (commit 97cdf90 for all of these). The pair's own 0.37 mV still exceeds the budget's 0.2 mV, which would need about 3.4 times its area, so the budget stays open (design review M1).
+
 **R2 switch to E at 1.62 V and -40 C.** At ss with 1.62 V and -40 C, the S-mode switch between R2 and E measured 38 kohm against 400 ohm (`frontend_tb` at ss_cold, and at the crossed corner ss_rc_low), and a in S read 12.8 instead of 10.4 at code 64. E sits at 0.84 V there, which leaves both devices of the regular pair nearly off. The PMOS is now a low-Vt device of W = 160 um and L = 0.35 um with its body on vdd, which measures 273 ohm at ss_cold and 87 ohm at tt. Its larger drain raised the early standby figure of `startup` by about 2 nA, which is its settling transient: with enable moved to 8 us, the settled current was 2.49 against 2.35 nA at tt.
 
 **Loop bench hiding the pg pole.** The inductor that breaks the loop also hid the front end's gate capacitance from the amplifier. `loop.sp` hangs a second front end on the amplifier side so that the pg pole is seen, and a `.nodeset` keeps the operating point off the zero-current state.
@@ -249,22 +251,19 @@ The three tight references at ff_hot (chgtol 2.5e-17 with trtol 1 and 0.5, and 1
 
 ## Crossed corners
 
-The block benches were run once outside CI at four corners that the locked ones do not cover (`make crossed`, configuration `benches/crossed.toml`), on the schematics of commit 471e40a: ss_cold_high (ss, 1.98 V, -40 C, passives high), ff_hot_low (ff, 1.62 V, 125 C, passives low), ff_rc_high (ff, 1.98 V, 125 C, passives high) and ss_rc_low (ss, 1.62 V, -40 C, passives low). Two blocks failed and were mended (the S-mode switch to E and the ramp's top, above). The table gives the main figures after the mends, beside the nearest locked corner.
+Four corners that the locked ones do not cover split slow from cold and fast from hot, and the passives from the transistors: ss_cold_high (ss, 1.98 V, -40 C, passives high), ff_hot_low (ff, 1.62 V, 125 C, passives low), ff_rc_high (ff, 1.98 V, 125 C, passives high) and ss_rc_low (ss, 1.62 V, -40 C, passives low), in `benches/crossed.toml` (`make crossed`). On the first run (commit 471e40a) the S-mode switch to E and the ramp's top failed there and were mended (above). The ramp source and comparator have not changed since commit 8d78c38, whose `vtc_tb` and `ramp_loop_tb` figures at these corners are given above, and `time_tb` reads no runt and no code fault at all seven corners on commit 0ef05f6 ("Counted runt as the window closes"). The front end, the loop and the amplifier were run again on the schematics of commit 97cdf90, and the whole chain once at each of the two corners that split process from supply and temperature:
 
-| Figure | ss_cold | ss_cold_high | ss_rc_low | ff_hot | ff_hot_low | ff_rc_high |
-|---|---|---|---|---|---|---|
-| Bias output current, uA (`bias_tb`) | 0.172 | 0.197 | 0.229 | 0.378 | 0.351 | 0.287 |
-| Bias start-up, us (`startup`) | 0.758 | 0.685 | 0.613 | 0.608 | 0.645 | 0.753 |
-| PTAT loop start-up, us (`startup`) | 4.29 | 3.68 | 4.04 | 2.09 | 2.26 | 2.02 |
-| Phase margin, deg (`loop`) | 61.6 | 58.4 | 56.9 | 62.6 | 64.3 | 66.3 |
-| a at code 64, X / S (`frontend_tb`) | 10.62 / 10.43 | 10.63 / 10.48 | 10.60 / 10.42 | 10.34 / 10.22 | 10.28 / 10.11 | 10.34 / 10.22 |
-| Switch to ground (X) / to E (S), ohm | 225 / 273 | 192 / 104 | 225 / 274 | 244 / 64 | 278 / 85 | 244 / 64 |
-| Ramp slope with 0.25 uA, V/us (`vtc_tb`) | 0.325 | 0.324 | 0.412 | 0.407 | 0.407 | 0.320 |
-| Ramp top slope ratio | 0.996 | 0.999 | 0.996 | 0.997 | 0.987 | 0.997 |
-| Lowest comparator plate, V | 0.210 | 0.207 | 0.220 | 0.038 | 0.032 | 0.028 |
-| Kick at the first trip, mV | -0.043 | -0.043 | -0.056 | -0.034 | -0.023 | -0.023 |
-| Stage delay tau with 0.25 uA, ns (`time_tb`) | 3.542 | 3.701 | 3.542 | 3.190 | 2.219 | 3.190 |
-| N (`time_tb`) | 4.162 | 4.250 | 4.159 | 4.247 | 4.269 | 4.259 |
-| Worst count against window width, LSB (`time_tb`) | 0.77 | 0.70 | 0.78 | 0.93 | 0.71 | 0.93 |
+| Figure | ss_cold_high | ss_rc_low | ff_hot_low | ff_rc_high |
+|---|---|---|---|---|
+| Bias start-up, us (`startup`) | 0.685 | 0.613 | 0.644 | 0.755 |
+| PTAT loop start-up, us (`startup`) | 7.67 | 6.71 | 4.08 | 4.47 |
+| Phase margin, deg (`loop`) | 55.1 | 56.4 | 61.0 | 62.1 |
+| Amplifier offset at 0.6 V / at the range's common mode, mV (`amp_offset_tb`) | +0.09 / +0.16 | +0.06 / +0.43 | -0.66 / -0.78 | -0.61 / -0.73 |
+| a at code 64, X / S (`frontend_tb`) | 10.66 / 10.50 | 10.66 / 10.48 | 10.30 / 10.14 | 10.35 / 10.23 |
+| Switch to ground (X) / to E (S), ohm | 192 / 104 | 225 / 273 | 278 / 85 | 244 / 64 |
+| Loop error at code 64, uV | -220 | -217 | +569 | +500 |
+| DAC step, % of a / smallest carry, mean steps, at the corner's temperature | 0.127 / -7.03 | 0.122 / -4.94 | 0.085 / +0.29 | 0.079 / +0.22 |
+| Powered-down supply current, nA (`startup`) | 4.1 | 4.3 | 550 | 971 |
+| Whole-chain reading (`reading`) | stopped at 0.25 us | not run | Z 4, X 215, S 1199, -0.01 C, 0.297 C a code | not run |
 
-The ramp rows come from the gain-boosted source and the twin-ramp bench on commit 8d78c38, the others from commit 471e40a. The ramp's top slope ratio at ff_hot_low was 0.962 before. The PTAT loop's error at ff_hot_low is 876 uV against 546 uV at ff_hot, which belongs to the amplifier's offset. The `time_tb` rows come from commit 7c75396 at the locked corners and from the schematics of commit 8d78c38, which has the same time path, at the crossed ones. Every count there lies within one LSB of its window. Commit 0331079 changed the ring, so the `time_tb` rows do not describe the current one.
+Three things failed. The trim DAC is not monotonic at -40 C at the slow crossings: code 64 gives a smaller a than code 63 by 7.0 and 4.9 mean steps. The trim is made at 27 C, where the row trim_dac_monotonic holds at every locked corner, so the search is not touched, but a trimmed code near a carry moves a by several steps more at -40 C than the mean step predicts (design review F2, not mended). The whole-chain reading at ss_cold_high and -40 C stopped at 0.25 us, during the supply ramp, when ngspice stepped back to a time before the one that the Icarus shim of d_cosim had already reached ("time reversal ... in Icarus Shim VPI"). That is a fault of the bench's co-simulation, not of the circuit, and it stays on the pending list. The powered-down current reaches 0.55 to 0.97 uA at ff and 125 C, through lvt leakage, where the specification's 50 nA holds at 27 C and tt only (3.9 nA in the power bench's chain deck). The reading at ff_hot_low and 125 C is within 0.02 C (`signoff sim benches/crossed.toml reading --corner ff_hot_low --at temp=125` on commit 97cdf90, 56,978 timepoints).
