@@ -87,11 +87,11 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | reading_typical | within 2 C | +0.22 C at -40 C, -0.55 C at 27 C, +0.18 C at 125 C (tt) | CI | schematic |
 | reading_corners | within 10 C | -0.55 C (tt, 27 C), -4.64 C (ss_cold, -40 C), -0.13 C (ff_hot, 125 C) | CI | schematic |
 | resolution | at most 0.5 C a code | 0.341 C (tt), 0.347 (ss_cold), 0.382 (ff_hot), at 27 C | CI | schematic |
-| energy | at most 2 nJ | not measured on the current circuit: on the earlier ctoi and 378-cell logic the power bench's two decks read 0.895 nJ analog and 0.208 nJ logic, 1.103 nJ (logic deck run by hand; pending) | power bench, outside CI, d525b69 of branch helper-power | schematic |
-| standby | at most 50 nA | not measured by the power bench on the rebuilt ctoi; bias, ctoi and gro alone after a supply ramp: 0.27, 0.30 and 0.24 nA | deck outside the project, 9bbbdee | schematic |
-| inaccuracy | within 3 C | +1.07 and +0.52 C (tt), -2.62 and +0.45 C (ss_cold), +0.72 and -0.13 C (ff_hot), at -40 and 125 C after the 27 C trim | inaccuracy bench, outside CI, aa55a01 | schematic |
-| inaccuracy_mismatch | within 3 C | fails: of two mismatch samples at tt and -40 C, one reads +8.62 C after trim and the other lies beyond the trim range (earlier schematics) | inaccuracy bench, outside CI, 8b3a6db | schematic |
-| reversals, missing_codes | 0 | 0 and 0 at tt, code 0 1.00 LSB wide; ss_cold on the earlier ctoi also 0 and 0; ff_hot not run | steps bench, outside CI, fe221d2 | schematic |
+| energy | at most 2 nJ | not measured whole: the power bench's chain deck reads 0.751 nJ for the analog supply from enable to done on the current ctoi with the earlier amplifier, and its logic deck on the 1,071-cell mapping did not finish (pending) | power bench, outside CI, b9bc545 | schematic |
+| standby | at most 50 nA | not measured whole: the chain deck reads 3.86 nA for the analog supply powered down with clk running; the logic's leakage is not measured (pending) | power bench, outside CI, b9bc545 | schematic |
+| inaccuracy | within 3 C | +1.07 and +0.52 C (tt, 97cdf90), -2.62 and +0.45 C (ss_cold), +0.72 and -0.13 C (ff_hot) (aa55a01, earlier amplifier), at -40 and 125 C after the 27 C trim | inaccuracy bench, outside CI | schematic |
+| inaccuracy_mismatch | within 3 C | 4 of the 8 samples run, at tt: +0.68 to +1.86 C at -40 C and -0.98 to +0.51 C at 125 C after the trim, from -6.44 to +1.08 C untrimmed at 27 C | inaccuracy bench, outside CI, 97cdf90 | schematic |
+| reversals, missing_codes | 0 | 0 and 0 at every locked corner: code 0 1.00 LSB wide at tt (fe221d2), 0.50 at ss_cold and 1.50 at ff_hot (b9bc545) | steps bench, outside CI | schematic |
 | supply_shift | within 1 C | +0.22 C (tt), +0.37 (ss_cold), +0.16 (ff_hot), from 1.62 to 1.98 V at 27 C | CI | schematic |
 | first_reading_time | at most 50 us | 24.8 us (tt), 29.5 (ss_cold), 22.5 (ff_hot) | CI | schematic |
 | first_reading_error | within 1 C | 0.00 C at every corner: the first reading equals one taken 200 us later, count for count | CI | schematic |
@@ -99,7 +99,7 @@ The table gives every row of the specification with its latest figure. "CI" is t
 | logic_reset | 0 unknown outputs | 0 | CI | RTL |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 15.84 ns setup, 0.17 ns hold, worst of ss at -40 and 100 C, 1.60 V and ff at -40 and 100 C, 1.95 V, with a 5 % derate | CI | routed layout of the logic |
 | flow_violations | 0 | 0 routing DRC markers, 0 antenna violations | CI | routed layout of the logic |
-| model_agreement | within 1 C | not built: the model reads -39.67, 26.35 and 125.02 C at tt against earlier transistor readings of -39.67, 26.46 and 125.28 C | logic bench, d79cf16 | model |
+| model_agreement | within 1 C | -0.15 C at tt and 27 C (`signoff sim`, before CI); the model misses the chain's -4.64 C at ss_cold and -40 C by about 5 C, see the pending list | model bench, CI | model and schematic |
 
 The reading bench takes one reading from enable at code 64, with the logic in d_cosim, at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), which agrees with a run at exactly 4 x tighter tolerances at tt, ss_cold and ff_hot (design notes). In CI on commit f62d67c it gave:
 
@@ -160,6 +160,8 @@ make check
 | frontend_tb | deck, front end at codes 0, each bit, 63 and 127 | a, trim DAC weights and carries | CI |
 | logic | command, Icarus: reset bench, and the logic bench around the model | unknown_outputs, failures | CI |
 | flow | command, the stock sky130hd flow and timing at four library corners | setup_slack_ns, hold_slack_ns, violations | CI |
+| model | command: the logic around the real-number model in Icarus, then a transistor reading, both at code 64 | agreement_c | CI |
+| wiring | command: reads the macro's netlist against the logic's ports | logic_inputs_unreached | CI |
 | power | command with two decks: the chain in d_cosim, then the mapped logic on its recorded inputs | standby_na, energy_nj | `make power` |
 | inaccuracy | command: a 27 C reading, the trim code from it, a reading at the row's temperature | error_c | `make inaccuracy` |
 | steps | command: one reading for the LSB, then 44 readings in quarter-LSB steps across zero | reversals, missing_codes, code0_width_lsb | `make steps` |
@@ -170,4 +172,4 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 `.ci/run` installs the Python requirements, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 50ed38f, with an empty HOME, `.ci/run` took 1,854 s (31 minutes) on 8 cores with nothing else running, passed the project's 159 tests, ended SIGNOFF OPEN with 17 of 24 spec items met, and caught all three planted faults. The same check on commit f62d67c, one row fewer, took 798 s (13 minutes); the simulations of the later run took the same timepoints about twice as long. An earlier run on commit f780ed9, before the gro mend and with two other simulations sharing the machine, took 1,199 s with the same verdict.
 
-CI holds the reading, supply and first benches, the block benches that rows use, the logic and flow commands and the planted faults. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner); their rows stay on the pending list with the figures of their last runs.
+CI holds the reading, supply and first benches, the model agreement bench, the block benches that rows use, the logic, flow and wiring commands and the planted faults. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner); their rows stay on the pending list with the figures of their last runs.

@@ -52,15 +52,17 @@ The figures below are from transistor-level simulation of the schematics with es
 |---|---|---|---|---|
 | Reading error, untrimmed | tt, code 64, -40, 27, 125 C | +0.22, -0.55, +0.18 C | within 2 C | CI, commit f62d67c |
 | Reading error, untrimmed | ss_cold at -40 C, ff_hot at 125 C | -4.64, -0.13 C | within 10 C | CI, commit f62d67c |
-| Error after the 27 C trim | -40 and 125 C, tt / ss_cold / ff_hot | +1.07 and +0.52 / -2.62 and +0.45 / +0.72 and -0.13 C | within 3 C | inaccuracy bench, commit aa55a01 |
+| Error after the 27 C trim | -40 and 125 C, tt / ss_cold / ff_hot | +1.07 and +0.52 / -2.62 and +0.45 / +0.72 and -0.13 C | within 3 C | inaccuracy bench, commit 97cdf90 (tt) and aa55a01 (ss_cold, ff_hot, earlier amplifier) |
+| Error after the 27 C trim, mismatch | -40 and 125 C, tt, 4 samples | +0.68 to +1.86 C and -0.98 to +0.51 C | within 3 C | inaccuracy bench, commit 97cdf90 |
 | Resolution | one code of X at 27 C, tt / ss_cold / ff_hot | 0.341 / 0.347 / 0.382 C | at most 0.5 C | CI, commit f62d67c |
 | Supply shift | 1.62 to 1.98 V at 27 C | +0.22 / +0.37 / +0.16 C | within 1 C | CI, commit f62d67c |
 | First reading | after en rises | 24.8 / 29.5 / 22.5 us, equal to a settled reading | at most 50 us | CI, commit f62d67c |
 | Input steps across zero | quarter-LSB steps over +-5.5 LSB, tt | no reversal, no missing code, code 0 1.00 LSB wide | monotone, none missing | steps bench, commit fe221d2 |
-| Energy a reading | tt, 27 C, 1.8 V | 1.10 nJ on an earlier ctoi and logic, not measured on this circuit | at most 2 nJ | power bench, d525b69 of branch helper-power |
+| Energy a reading, analog supply | tt, 27 C, 1.8 V | 0.751 nJ before the amplifier drew 1.2 uA more (commit 97cdf90, about 0.05 nJ more over the 25 us from enable to done); the logic's share is not measured on this circuit | at most 2 nJ in all | power bench's chain deck, commit b9bc545 |
+| Powered-down current, analog supply | tt, 27 C, clk running | 3.86 nA; the logic's leakage is not measured | at most 50 nA in all | power bench's chain deck, commit b9bc545 |
 | Powered down | tt, 27 C | not measured by the power bench yet; ctoi 0.30 nA, gro 0.24 nA and the bias 0.27 nA in a deck of those blocks | at most 50 nA | design notes, commit 9bbbdee |
 
-Mismatch is not covered yet: the PTAT amplifier's offset has a sigma of 2.31 mV against the 0.2 mV that the error budget allows, so a mismatched part can read several degrees off after the trim.
+Mismatch is covered only in part: four mismatch samples at tt read within 1.9 C after the trim, but the PTAT amplifier's offset has a sigma of 0.71 mV against the 0.2 mV that the error budget allows, and the other four samples that the specification asks for have not been run.
 
 ## Curves
 

@@ -245,7 +245,15 @@ The three tight references at ff_hot (chgtol 2.5e-17 with trtol 1 and 0.5, and 1
 
 **Trim search.** The search is a successive approximation from code 64 (module trim_search in `rtl/sequencer.sv`). Each bit is tried with four readings, and it is cleared when 2^15 sum(S + X) exceeds expected x sum(S), because a higher code raises a and with it mu. The product is formed one bit of sum(S) a clock cycle, from the top, which keeps the mapped logic at 1,071 cells against the 1,694 that a multiplier took (the logic was 378 cells before the search). The search changes the code only while the sequencer is idle, and waits 16 clk cycles (4 us) for the front end before each window; that settling has not been checked on transistors. A search takes 28 readings, about 420 us at 27 C. Afterwards trim holds the result and cal_done stays high until en falls or cal rises again. The search keeps the largest code whose reading does not exceed the expected mu, so it can stop one code (about 0.18 C) below the nearest code; comparing against the expected mu less half a code would centre it. The flow on commit d79cf16 still closes at 4 MHz: setup slack 15.84 ns, hold 0.174 ns, no routing or antenna violation (flow bench).
 
-**Real-number model.** `model/begonia_model.sv` turns the front end's figures into comparator crossings at (v + trip overdrive)/slope after ramp release, and opens a window from the first edge to Tcom after the second. It drives p0 every 5 tau from the start delay, and resolves the held taps 1 ns after the window closes. Its figures come from frontend_tb, vtc_tb and time_tb at -40, 27 and 125 C, through `scripts/model_params.py` into `model/params_tt.json`, and are interpolated quadratically in temperature. At tt and code 64 it reads -39.67, 26.35 and 125.02 C. The block benches run the ring at a fixed 0.25 uA bias, so the model's tau does not follow the chain's, and its counts differ from a transistor reading while mu agrees. Only tt has parameters so far.
+**Real-number model.** `model/begonia_model.sv` turns the front end's figures into comparator crossings at (v + trip overdrive)/slope after ramp release, and opens a window from the first edge to Tcom after the second. It drives p0 every 5 tau from the start delay, and resolves the held taps 1 ns after the window closes. Its figures come from frontend_tb, vtc_tb and time_tb at -40, 27 and 125 C, through `scripts/model_params.py` into `model/params_tt.json`, and are interpolated quadratically in temperature. At tt and code 64 it reads -39.67, 26.35 and 125.02 C. The block benches run the ring at a fixed 0.25 uA bias, so the model's tau does not follow the chain's, and its counts differ from a transistor reading while mu agrees. Parameters now exist for tt, ss_cold and ff_hot, from the block benches on commit 97cdf90.
+
+**Model against the chain.** The model bench (`benches/model.py`) wakes the logic around the model once at code 64 in Icarus, with the parameters of the run's corner, then takes a transistor reading at the same corner and temperature, and prints the difference of the two readings in degrees. At tt and 27 C it reads -0.15 C (26.30 against 26.45 C, `signoff sim signoff/begonia.toml model --corner tt --at temp=27` on the tree after commit 97cdf90). From the model's own readings and CI's transistor readings on commit 74c9f43, the difference lies within 0.21 C at tt and within 0.12 C at ss_cold and 27 C and at ff_hot, but at ss_cold and -40 C the model reads +0.32 C off and the chain -4.64 C, so they differ by about 5 C. The model is built from the block benches, which run the ramp and the ring on a fixed 0.25 uA, and it gives the chain's figures elsewhere, so the chain at ss_cold and -40 C has an effect that the block benches do not show. It has not been found yet, and model_agreement stays on the pending list.
+
+**Planted fault out of date.** The planted fault small_compensation patches the PTAT amplifier's compensation capacitor by its old size, so after the amplifier change it no longer applied, and CI on commit 74c9f43 ended SIGNOFF FAIL on the fault, with every other item as before. The patch now draws C1 at 20 um a side against 44 um, and the loop bench reads 24.2 to 25.6 deg with it at tt, ss_cold and ff_hot, against 45.
+
+**Steps at the slow and fast corners.** On the current time path (commit b9bc545), the steps bench reads no reversal and no missing code at ss_cold and at ff_hot, as at tt. Code 0 is 0.50 LSB wide at ss_cold and 1.50 LSB at ff_hot, against 1.00 at tt, so the zero crossing moves by half an LSB with the corner, and every other code within 5 of zero is 0.75 to 1.25 LSB wide. The sweep took 551,694 and 423,223 timepoints and 3,616 and 2,776 s of analysis (`signoff sim benches/chain.toml steps --corner ss_cold,ff_hot`).
+
+**Mismatch after the amplifier change.** Four of the eight mismatch samples of the inaccuracy bench at tt (commit 97cdf90, `signoff sim benches/chain.toml inaccuracy --corner tt --samples 4`) read -6.44, -5.46, +1.08 and -5.49 C untrimmed at 27 C, take codes 99, 94, 58 and 94, and then read +0.68, +1.29, +1.18 and +1.86 C at -40 C and +0.51, -0.19, +0.17 and -0.98 C at 125 C. On the schematics of commit 8b3a6db, with the earlier amplifier, the first sample read +10.53 C at 27 C, beyond the trim range, and the second +8.62 C after the trim. Samples 5 to 8 have not been run.
 
 **Logic bench.** `benches/logic/model_tb.sv` runs the RTL around the model in Icarus: wake readings at -40, 27 and 125 C, start-pulse readings (one at trim_in 40), a search for the ideal 27 C mu and readings held at its code, a second search, en falling in the S conversion, time-outs with either comparator stuck, and a clean reading after them. Every reading is checked against the counts that the model's own times give, within one, and no logic or model output may ever be unknown. On commit d79cf16 it makes 724 checks over 14 readings and 2 searches with no failure; the planted fault search_sign (the search's comparison reversed) is caught.
 
