@@ -74,54 +74,54 @@ In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`)
 
 ## Results
 
-The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit 50ed38f (`signoff run signoff/begonia.toml`), whose figures equal those of the earlier run on commit f62d67c wherever both have the row, on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
+The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit 9463823 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| ptat_phase_margin | at least 45 deg | 52.5 deg (tt), 53.0 (ss_cold), 54.3 (ff_hot) | CI | schematic |
+| ptat_phase_margin | at least 45 deg | 58.0 deg (tt), 59.1 (ss_cold), 58.9 (ff_hot) | CI | schematic |
 | bias_startup | at most 10 us | 0.66 us (tt), 0.76 (ss_cold), 0.61 (ff_hot) | CI | schematic |
-| ptat_startup | at most 10 us | 5.05 us (tt), 7.06 (ss_cold), 3.89 (ff_hot) | CI | schematic |
+| ptat_startup | at most 10 us | 5.20 us (tt), 7.70 (ss_cold), 3.62 (ff_hot) | CI | schematic |
 | ramp_boost_phase_margin (own row) | at least 45 deg | 67.4 deg (tt), 66.8 (ss_cold), 70.6 (ff_hot) | CI | schematic |
-| trim_dac_monotonic (own row) | above 0 steps | 0.86 steps (tt), 0.23 (ss), 0.91 (ff), at 27 C | CI | schematic |
+| trim_dac_monotonic (own row) | above 0 steps | 0.87 steps (tt), 0.26 (ss), 0.90 (ff), at 27 C | CI | schematic |
 | macro_logic_inputs (own row) | 0 pins | 0 of 35 logic inputs tied to a supply or unconnected in the macro | CI | macro netlist |
-| reading_typical | within 2 C | +0.22 C at -40 C, -0.55 C at 27 C, +0.18 C at 125 C (tt) | CI | schematic |
-| reading_corners | within 10 C | -0.55 C (tt, 27 C), -4.64 C (ss_cold, -40 C), -0.13 C (ff_hot, 125 C) | CI | schematic |
+| reading_typical | within 2 C | +0.11 C at -40 C, -0.55 C at 27 C, +0.24 C at 125 C (tt) | CI | schematic |
+| reading_corners | within 10 C | -0.55 C (tt, 27 C), -4.64 C (ss_cold, -40 C), +0.19 C (ff_hot, 125 C) | CI | schematic |
 | resolution | at most 0.5 C a code | 0.341 C (tt), 0.347 (ss_cold), 0.382 (ff_hot), at 27 C | CI | schematic |
 | energy | at most 2 nJ | not measured whole: the power bench's chain deck reads 0.751 nJ for the analog supply from enable to done on the current ctoi with the earlier amplifier, and its logic deck on the 1,071-cell mapping did not finish (pending) | power bench, outside CI, b9bc545 | schematic |
 | standby | at most 50 nA | not measured whole: the chain deck reads 3.86 nA for the analog supply powered down with clk running; the logic's leakage is not measured (pending) | power bench, outside CI, b9bc545 | schematic |
 | inaccuracy | within 3 C | +1.07 and +0.52 C (tt, 97cdf90), -2.62 and +0.45 C (ss_cold), +0.72 and -0.13 C (ff_hot) (aa55a01, earlier amplifier), at -40 and 125 C after the 27 C trim | inaccuracy bench, outside CI | schematic |
-| inaccuracy_mismatch | within 3 C | 4 of the 8 samples run, at tt: +0.68 to +1.86 C at -40 C and -0.98 to +0.51 C at 125 C after the trim, from -6.44 to +1.08 C untrimmed at 27 C | inaccuracy bench, outside CI, 97cdf90 | schematic |
+| inaccuracy_mismatch | within 3 C | met by all 8 samples at tt: +0.41 to +2.21 C at -40 C and -0.98 to +2.03 C at 125 C after the trim, from -6.44 to +3.30 C untrimmed at 27 C (samples 1 to 4 by `signoff sim`, 5 to 8 by hand with its headers and seeds) | inaccuracy bench, outside CI, 97cdf90 | schematic |
 | reversals, missing_codes | 0 | 0 and 0 at every locked corner: code 0 1.00 LSB wide at tt (fe221d2), 0.50 at ss_cold and 1.50 at ff_hot (b9bc545) | steps bench, outside CI | schematic |
-| supply_shift | within 1 C | +0.22 C (tt), +0.37 (ss_cold), +0.16 (ff_hot), from 1.62 to 1.98 V at 27 C | CI | schematic |
+| supply_shift | within 1 C | +0.53 C (tt), +0.33 (ss_cold), +0.19 (ff_hot), from 1.62 to 1.98 V at 27 C | CI | schematic |
 | first_reading_time | at most 50 us | 24.8 us (tt), 29.5 (ss_cold), 22.5 (ff_hot) | CI | schematic |
 | first_reading_error | within 1 C | 0.00 C at every corner: the first reading equals one taken 200 us later, count for count | CI | schematic |
 | logic_bench | 0 failures | 0 (724 checks around the model) | CI | RTL and model |
 | logic_reset | 0 unknown outputs | 0 | CI | RTL |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 15.84 ns setup, 0.17 ns hold, worst of ss at -40 and 100 C, 1.60 V and ff at -40 and 100 C, 1.95 V, with a 5 % derate | CI | routed layout of the logic |
 | flow_violations | 0 | 0 routing DRC markers, 0 antenna violations | CI | routed layout of the logic |
-| model_agreement | within 1 C | -0.15 C at tt and 27 C (`signoff sim`, before CI); the model misses the chain's -4.64 C at ss_cold and -40 C by about 5 C, see the pending list | model bench, CI | model and schematic |
+| model_agreement | within 1 C | misses at ss_cold and -40 C: +4.97 C, where the chain reads -4.64 C; -0.21 to +0.12 C at the other eight points of tt, ss_cold and ff_hot at -40, 27 and 125 C | CI | model and schematic |
 
-The reading bench takes one reading from enable at code 64, with the logic in d_cosim, at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), which agrees with a run at exactly 4 x tighter tolerances at tt, ss_cold and ff_hot (design notes). In CI on commit f62d67c it gave:
+The reading bench takes one reading from enable at code 64, with the logic in d_cosim, at the kept setting of `benches/options.inc` (chgtol 1e-16, trtol 1), which agrees with a run at exactly 4 x tighter tolerances at tt, ss_cold and ff_hot (design notes). In CI on commit 9463823 it gave:
 
-| Corner and temperature | Z | X | S | N | Timepoints | Analysis time in CI |
-|---|---|---|---|---|---|---|
-| tt, -40 C | 4 | -270 | 950 | 4.389 | 64,281 | 271 s |
-| tt, 27 C | 4 | -102 | 1042 | 4.232 | 55,573 | 205 to 229 s |
-| tt, 125 C | 4 | 193 | 1073 | 4.086 | 56,931 | 223 s |
-| ss_cold, -40 C | 4 | -255 | 856 | 4.446 | 63,606 | 249 s |
-| ss_cold, 27 C | 4 | -101 | 1024 | 4.210 | 56,430 | 219 s |
-| ff_hot, 27 C | 4 | -90 | 931 | 4.206 | 52,935 | 204 s |
-| ff_hot, 125 C | 4 | 167 | 933 | 4.118 | 50,515 | 186 s |
+| Corner and temperature | Z | X | S | N | Timepoints |
+|---|---|---|---|---|---|
+| tt, -40 C | 4 | -270 | 949 | 4.389 | 64,354 |
+| tt, 27 C | 4 | -102 | 1042 | 4.229 | 55,454 |
+| tt, 125 C | 4 | 193 | 1072 | 4.086 | 56,827 |
+| ss_cold, -40 C | 4 | -255 | 856 | 4.445 | 63,682 |
+| ss_cold, 27 C | 4 | -101 | 1024 | 4.210 | 56,585 |
+| ff_hot, 27 C | 4 | -91 | 930 | 4.209 | 52,944 |
+| ff_hot, 125 C | 4 | 168 | 934 | 4.118 | 50,557 |
 
-The temperature uses A = 710.930 C and B = -294.218 C from `benches/constants.json`, which `scripts/fit_constants.py` fitted from the three tt readings on commit 0bdd7f5. The chain has 509 MOSFETs with the bench's host buffers (ctoi 53, gro 119, front end 66). A reading at tt and 27 C costs 55,573 timepoints and 205 to 229 s of analysis inside that CI run, with the other CI runs sharing 8 cores, within the 4 CPU-minutes that the plan budgets. In the CI run on commit 50ed38f the same readings took the same timepoints and counts, but 433 to 570 s of analysis (455 s at tt and 27 C), because this machine ran about twice as slow that day, so the budget held on the first run and not on the second.
+The temperature uses A = 710.930 C and B = -294.218 C from `benches/constants.json`, which `scripts/fit_constants.py` fitted from the three tt readings on commit 0bdd7f5. The chain has 509 MOSFETs with the bench's host buffers (ctoi 53, gro 119, front end 66). A reading at tt and 27 C cost 55,573 timepoints and 205 to 229 s of analysis in the CI run on commit f62d67c, within the 4 CPU-minutes that the plan budgets. In the CI run on commit 50ed38f the same readings took the same timepoints but 433 to 570 s, because this machine ran about twice as slow that day, and in the run on commit 9463823, with four other simulations sharing the machine, 715 to 963 s, so the budget holds only on the first run.
 
 Block figures that the rows depend on:
 
 | Figure | Value | Bench, corner and commit |
 |---|---|---|
 | PTAT amplifier offset sigma | 0.71 mV over 8 mismatch samples (0.69 mV predicted from each device's share), against a 0.2 mV budget | amp_offset_tb, tt, 97cdf90 |
-| a at codes 0, 64, 127 | 9.79, 10.49, 11.18 (X, tt, 27 C) | frontend_tb, CI |
-| Trim DAC | 0.105 % of a a code, -6.7 to +6.6 %, smallest carry 0.23 steps (ss, 27 C) | frontend_tb, CI |
+| a at codes 0, 64, 127 | 9.78, 10.48, 11.18 (X, tt, 27 C) | frontend_tb, CI |
+| Trim DAC | 0.105 % of a a code, -6.7 to +6.6 %, smallest carry 0.26 steps (ss, 27 C) | frontend_tb, CI |
 | Stage delay tau with a fixed 0.25 uA bias | 3.553 ns (tt), 4.490 (ss_cold), 3.556 (ff_hot) | time_tb, 0ef05f6 |
 | Offset injection N = (Tcom + start delay) / tau | 4.223 (tt), 4.264 (ss_cold), 4.233 (ff_hot), 4.21 to 4.28 at the crossed corners | time_tb, 0ef05f6 |
 | Worst count against window width | 0.89 LSB (tt), 0.94 (ss_cold), 0.80 (ff_hot), at most 0.97 at the crossed corners, with no runt of p0 in the fine sweeps | time_tb, 0ef05f6 |
@@ -170,6 +170,6 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 ## CI
 
-`.ci/run` installs the Python requirements, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 50ed38f, with an empty HOME, `.ci/run` took 1,854 s (31 minutes) on 8 cores with nothing else running, passed the project's 159 tests, ended SIGNOFF OPEN with 17 of 24 spec items met, and caught all three planted faults. The same check on commit f62d67c, one row fewer, took 798 s (13 minutes); the simulations of the later run took the same timepoints about twice as long. An earlier run on commit f780ed9, before the gro mend and with two other simulations sharing the machine, took 1,199 s with the same verdict.
+`.ci/run` installs the Python requirements, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 9463823, with an empty HOME, `.ci/run` passed the project's 162 tests, ended SIGNOFF OPEN with 17 of 24 spec items met, and caught all three planted faults; `make check` took 2,914 s (49 minutes) on 8 cores while four hand-run simulations of the inaccuracy bench shared them. On commit 50ed38f, with nothing else running, it took 1,854 s (31 minutes), and on commit f62d67c 798 s (13 minutes), with the same timepoints at about twice the speed. The run on commit 74c9f43 ended SIGNOFF FAIL, because the planted fault small_compensation still patched the amplifier's old capacitor; the patch now follows it.
 
 CI holds the reading, supply and first benches, the model agreement bench, the block benches that rows use, the logic, flow and wiring commands and the planted faults. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner); their rows stay on the pending list with the figures of their last runs.

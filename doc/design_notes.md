@@ -253,7 +253,7 @@ The three tight references at ff_hot (chgtol 2.5e-17 with trtol 1 and 0.5, and 1
 
 **Steps at the slow and fast corners.** On the current time path (commit b9bc545), the steps bench reads no reversal and no missing code at ss_cold and at ff_hot, as at tt. Code 0 is 0.50 LSB wide at ss_cold and 1.50 LSB at ff_hot, against 1.00 at tt, so the zero crossing moves by half an LSB with the corner, and every other code within 5 of zero is 0.75 to 1.25 LSB wide. The sweep took 551,694 and 423,223 timepoints and 3,616 and 2,776 s of analysis (`signoff sim benches/chain.toml steps --corner ss_cold,ff_hot`).
 
-**Mismatch after the amplifier change.** Four of the eight mismatch samples of the inaccuracy bench at tt (commit 97cdf90, `signoff sim benches/chain.toml inaccuracy --corner tt --samples 4`) read -6.44, -5.46, +1.08 and -5.49 C untrimmed at 27 C, take codes 99, 94, 58 and 94, and then read +0.68, +1.29, +1.18 and +1.86 C at -40 C and +0.51, -0.19, +0.17 and -0.98 C at 125 C. On the schematics of commit 8b3a6db, with the earlier amplifier, the first sample read +10.53 C at 27 C, beyond the trim range, and the second +8.62 C after the trim. Samples 5 to 8 have not been run.
+**Mismatch after the amplifier change.** The eight mismatch samples of the inaccuracy bench at tt (commit 97cdf90) read -6.44, -5.46, +1.08, -5.49, -3.56, -6.38, +3.30 and -2.57 C untrimmed at 27 C, take codes 99, 94, 58, 94, 83, 99, 46 and 78, and then read +0.68, +1.29, +1.18, +1.86, +0.90, +0.41, +2.21 and +1.36 C at -40 C and +0.51, -0.19, +0.17, -0.98, -0.20, +0.55, +2.03 and +1.38 C at 125 C, all within 3 C. Samples 1 to 4 ran as `signoff sim benches/chain.toml inaccuracy --corner tt --samples 4`, and samples 5 to 8 by running `benches/inaccuracy.py` by hand with that run's header at seeds 5 to 8, which is how signoff numbers its samples. On the schematics of commit 8b3a6db, with the earlier amplifier, the first sample read +10.53 C at 27 C, beyond the trim range, and the second +8.62 C after the trim. The errors after the trim lean positive at -40 C (mean +1.2 C), and the 1.5 C stretch row misses on two samples.
 
 **Logic bench.** `benches/logic/model_tb.sv` runs the RTL around the model in Icarus: wake readings at -40, 27 and 125 C, start-pulse readings (one at trim_in 40), a search for the ideal 27 C mu and readings held at its code, a second search, en falling in the S conversion, time-outs with either comparator stuck, and a clean reading after them. Every reading is checked against the counts that the model's own times give, within one, and no logic or model output may ever be unknown. On commit d79cf16 it makes 724 checks over 14 readings and 2 searches with no failure; the planted fault search_sign (the search's comparison reversed) is caught.
 
