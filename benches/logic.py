@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("period_counter.sv", "count_decode.sv", "sequencer.sv", "begonia_logic.sv")]
 RESET_BENCH = ROOT / "benches" / "logic" / "reset_tb.sv"
 MODEL_BENCH = ROOT / "benches" / "logic" / "model_tb.sv"
+HARNESS = ROOT / "benches" / "logic" / "model_harness.svh"
 MODEL = ROOT / "model" / "begonia_model.sv"
 MODEL_PARAMS = ROOT / "model" / "params_tt.json"
 CONSTANTS = ROOT / "benches" / "constants.json"
@@ -31,7 +32,7 @@ def simulate(bench, work, extra_sources=(), plusargs=()):
     compiled = work / (bench.stem + ".vvp")
     print(f"logic: compiling {bench.name}", flush=True)
     sources = [*map(str, RTL), *map(str, extra_sources), str(bench)]
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *sources],
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(HARNESS.parent), "-o", str(compiled), *sources],
                            capture_output=True, text=True)
     if built.returncode != 0:
         raise BenchError(f"{bench.name} did not compile: {built.stderr.strip()}")

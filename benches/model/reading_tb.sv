@@ -6,38 +6,7 @@ module model_reading_tb;
     localparam real CLK_PERIOD     = 250.0;
     localparam int  READING_CYCLES = 2000;
 
-    logic        clk = 1'b0;
-    logic        en = 1'b0;
-    logic        start = 1'b0;
-    logic [6:0]  trim_in = 7'd64;
-    logic        cal = 1'b0;
-    logic [15:0] expected = 16'd0;
-    logic [4:0]  phase;
-    logic        tinp, tinn, sign;
-
-    logic signed [12:0] x;
-    logic [11:0] s, z;
-    logic [6:0]  trim;
-    logic done, cal_done, timed_out, pd, track, ramp_rst, zero, mode_x, mode_s, ring_rst;
-
-    begonia_logic dut (.*);
-
-    begonia_model model (
-        .pd       (pd),
-        .track    (track),
-        .ramp_rst (ramp_rst),
-        .zero     (zero),
-        .mode_x   (mode_x),
-        .mode_s   (mode_s),
-        .ring_rst (ring_rst),
-        .trim     (trim),
-        .tinp     (tinp),
-        .tinn     (tinn),
-        .sign     (sign),
-        .phase    (phase)
-    );
-
-    always #(CLK_PERIOD / 2) clk = ~clk;
+    `include "model_harness.svh"
 
     initial begin
         real temp_c;
