@@ -74,7 +74,7 @@ In the benches the logic runs in Icarus through d_cosim (`spice/logic_cosim.sp`)
 
 ## Results
 
-The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit 9463823 (`signoff run signoff/begonia.toml`), on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
+The table gives every row of the specification with its latest figure. "CI" is the run of `bash .ci/run` on a clean clone of commit ab1cb9d (`signoff run signoff/begonia.toml`), whose figures equal those of the run on commit 9463823, on schematics with estimated wire loads. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` on the commit given. Nothing here comes from an extracted layout, because the front end is not drawn yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -113,7 +113,7 @@ The reading bench takes one reading from enable at code 64, with the logic in d_
 | ff_hot, 27 C | 4 | -91 | 930 | 4.209 | 52,944 |
 | ff_hot, 125 C | 4 | 168 | 934 | 4.118 | 50,557 |
 
-The temperature uses A = 710.930 C and B = -294.218 C from `benches/constants.json`, which `scripts/fit_constants.py` fitted from the three tt readings on commit 0bdd7f5. The chain has 509 MOSFETs with the bench's host buffers (ctoi 53, gro 119, front end 66). A reading at tt and 27 C cost 55,573 timepoints and 205 to 229 s of analysis in the CI run on commit f62d67c, within the 4 CPU-minutes that the plan budgets. In the CI run on commit 50ed38f the same readings took the same timepoints but 433 to 570 s, because this machine ran about twice as slow that day, and in the run on commit 9463823, with four other simulations sharing the machine, 715 to 963 s, so the budget holds only on the first run.
+The temperature uses A = 710.930 C and B = -294.218 C from `benches/constants.json`, which `scripts/fit_constants.py` fitted from the three tt readings on commit 0bdd7f5. The chain has 509 MOSFETs with the bench's host buffers (ctoi 53, gro 119, front end 66). A reading at tt and 27 C cost 55,573 timepoints and 205 to 229 s of analysis in the CI run on commit f62d67c, within the 4 CPU-minutes that the plan budgets. In the CI run on commit 50ed38f the same readings took the same timepoints but 433 to 570 s, because this machine ran about twice as slow that day, and in the run on commit ab1cb9d 452 to 571 s (452 s at tt and 27 C), so the budget holds only on the first run.
 
 Block figures that the rows depend on:
 
@@ -170,6 +170,6 @@ Block benches are in `benches/blocks/`. Design notes are in `doc/design_notes.md
 
 ## CI
 
-`.ci/run` installs the Python requirements, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit 9463823, with an empty HOME, `.ci/run` passed the project's 162 tests, ended SIGNOFF OPEN with 17 of 24 spec items met, and caught all three planted faults; `make check` took 2,914 s (49 minutes) on 8 cores while four hand-run simulations of the inaccuracy bench shared them. On commit 50ed38f, with nothing else running, it took 1,854 s (31 minutes), and on commit f62d67c 798 s (13 minutes), with the same timepoints at about twice the speed. The run on commit 74c9f43 ended SIGNOFF FAIL, because the planted fault small_compensation still patched the amplifier's old capacitor; the patch now follows it.
+`.ci/run` installs the Python requirements, checks the tools, creates the xschem folder in an empty HOME and runs `make check`: the build, the project's pytest, then `signoff run` on every configuration in `signoff/`. It passes on SIGNOFF OPEN and fails on SIGNOFF FAIL. On a clean clone of commit ab1cb9d, with an empty HOME and nothing else running, `.ci/run` passed the project's 162 tests, ended SIGNOFF OPEN with 17 of 24 spec items met, and caught all three planted faults; `make check` took 1,978 s (33 minutes) on 8 cores. The run on commit 9463823 gave the same figures in 2,914 s while four hand-run simulations shared the machine, and the run on commit f62d67c took 798 s (13 minutes) with the same timepoints at about twice the speed. The run on commit 74c9f43 ended SIGNOFF FAIL, because the planted fault small_compensation still patched the amplifier's old capacitor; the patch now follows it.
 
 CI holds the reading, supply and first benches, the model agreement bench, the block benches that rows use, the logic, flow and wiring commands and the planted faults. The power, inaccuracy and steps benches are in `benches/chain.toml` and run with `make power`, `make inaccuracy` and `make steps` (`CORNER=ss_cold` picks a corner); their rows stay on the pending list with the figures of their last runs.

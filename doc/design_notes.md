@@ -247,7 +247,7 @@ The three tight references at ff_hot (chgtol 2.5e-17 with trtol 1 and 0.5, and 1
 
 **Real-number model.** `model/begonia_model.sv` turns the front end's figures into comparator crossings at (v + trip overdrive)/slope after ramp release, and opens a window from the first edge to Tcom after the second. It drives p0 every 5 tau from the start delay, and resolves the held taps 1 ns after the window closes. Its figures come from frontend_tb, vtc_tb and time_tb at -40, 27 and 125 C, through `scripts/model_params.py` into `model/params_tt.json`, and are interpolated quadratically in temperature. At tt and code 64 it reads -39.67, 26.35 and 125.02 C. The block benches run the ring at a fixed 0.25 uA bias, so the model's tau does not follow the chain's, and its counts differ from a transistor reading while mu agrees. Parameters now exist for tt, ss_cold and ff_hot, from the block benches on commit 97cdf90.
 
-**Model against the chain.** The model bench (`benches/model.py`) wakes the logic around the model once at code 64 in Icarus, with the parameters of the run's corner, then takes a transistor reading at the same corner and temperature, and prints the difference of the two readings in degrees. At tt and 27 C it reads -0.15 C (26.30 against 26.45 C, `signoff sim signoff/begonia.toml model --corner tt --at temp=27` on the tree after commit 97cdf90). From the model's own readings and CI's transistor readings on commit 74c9f43, the difference lies within 0.21 C at tt and within 0.12 C at ss_cold and 27 C and at ff_hot, but at ss_cold and -40 C the model reads +0.32 C off and the chain -4.64 C, so they differ by about 5 C. The model is built from the block benches, which run the ramp and the ring on a fixed 0.25 uA, and it gives the chain's figures elsewhere, so the chain at ss_cold and -40 C has an effect that the block benches do not show. It has not been found yet, and model_agreement stays on the pending list.
+**Model against the chain.** The model bench (`benches/model.py`) wakes the logic around the model once at code 64 in Icarus, with the parameters of the run's corner, then takes a transistor reading at the same corner and temperature, and prints the difference of the two readings in degrees. At tt and 27 C it reads -0.15 C (26.30 against 26.45 C, `signoff sim signoff/begonia.toml model --corner tt --at temp=27` on the tree after commit 97cdf90). In CI on commit ab1cb9d it reads -0.21 to +0.12 C at eight of its nine points (tt, ss_cold and ff_hot at -40, 27 and 125 C), but +4.97 C at ss_cold and -40 C, where the model reads +0.32 C off and the chain -4.64 C. The model is built from the block benches, which run the ramp and the ring on a fixed 0.25 uA, and it gives the chain's figures elsewhere, so the chain at ss_cold and -40 C has an effect that the block benches do not show. It has not been found yet, and model_agreement stays on the pending list.
 
 **Planted fault out of date.** The planted fault small_compensation patches the PTAT amplifier's compensation capacitor by its old size, so after the amplifier change it no longer applied, and CI on commit 74c9f43 ended SIGNOFF FAIL on the fault, with every other item as before. The patch now draws C1 at 20 um a side against 44 um, and the loop bench reads 24.2 to 25.6 deg with it at tt, ss_cold and ff_hot, against 45.
 
