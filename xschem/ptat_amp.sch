@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 2420 630 0 1 {name=l57 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l58 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {regular Vt, 32 um2 a side, for 0.57 of the 0.69 mV offset sigma (lvt loads of 4 um2 gave 2.66 mV). At ss_cold d1 sits at 0.37 V, 0.44 V under the pair's gates} 2440 635 0 0 0.2 0.2 {}
+T {regular Vt, 32 um2 a side, for 0.57 of the 0.69 mV offset sigma (lvt loads of 4 um2 gave 2.66 mV; design notes, amplifier loads at regular Vt). At ss_cold d1 sits at 0.37 V, 0.44 V under the pair's gates} 2440 635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=M16 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l61 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l62 sig_type=std_logic lab=d1}

@@ -58,10 +58,10 @@ The figures below are from transistor-level simulation of the schematics with es
 | Supply shift | 1.62 to 1.98 V at 27 C | +0.53 / +0.33 / +0.19 C | within 1 C | CI, commit 9463823 |
 | First reading | after en rises | 24.8 / 29.5 / 22.5 us, equal to a settled reading | at most 50 us | CI, commit 9463823 |
 | Input steps across zero | quarter-LSB steps over +-5.5 LSB, tt / ss_cold / ff_hot | no reversal, no missing code, code 0 1.00 / 0.50 / 1.50 LSB wide | monotone, none missing | steps bench, commits fe221d2 (tt) and b9bc545 |
-| Energy a reading, analog supply | tt, 27 C, 1.8 V | 0.751 nJ before the amplifier drew 1.2 uA more (commit 97cdf90, about 0.05 nJ more over the 25 us from enable to done); the logic's share is not measured on this circuit | at most 2 nJ in all | power bench's chain deck, commit b9bc545 |
+| Energy a reading, analog supply | tt, 27 C, 1.8 V | 0.751 nJ before the amplifier drew 1.2 uA more (2.90 against 1.69 uA in amp_offset_tb at tt, commit 97cdf90, about 0.05 nJ more over the 25 us from enable to done); the logic's share is not measured on this circuit | at most 2 nJ in all | power bench's chain deck, commit b9bc545 |
 | Powered-down current, analog supply | tt, 27 C, clk running | 3.86 nA; the logic's leakage is not measured | at most 50 nA in all | power bench's chain deck, commit b9bc545 |
 
-All eight mismatch samples at tt read within 2.3 C after the trim, but the PTAT amplifier's offset still has a sigma of 0.71 mV against the 0.2 mV that the error budget allows, so the errors after the trim lean positive at -40 C.
+All eight mismatch samples at tt read within 2.3 C after the trim, and their errors at -40 C are all positive, +0.41 to +2.21 C (inaccuracy bench, commit 97cdf90). The PTAT amplifier's offset still has a sigma of 0.71 mV (amp_offset_tb, commit 97cdf90) against the 0.2 mV that the error budget allows.
 
 ## Curves
 
